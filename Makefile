@@ -1,0 +1,59 @@
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.2
+CODE ?= 80
+SWEEP ?= codes
+
+export PDK ?= ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all deps seq seq-bench sim wake test signoff layout model datasheet clean
+
+all: seq
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+SEQ_BUILD := build/seq
+SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_MODELS := $(SEQ_CELLS)/verilog/sg13g2_stdcell.v $(SEQ_CELLS)/verilog/sg13g2_udp.v
+
+seq: $(SEQ_BUILD)/cedtick_seq.spice
+
+$(SEQ_BUILD)/cedtick_seq.v: rtl/cedtick_seq.sv flow/synth.tcl
+	mkdir -p $(SEQ_BUILD)
+	yosys -q -l $(SEQ_BUILD)/synth.log -c flow/synth.tcl
+
+$(SEQ_BUILD)/cedtick_seq.spice: $(SEQ_BUILD)/cedtick_seq.v tools/verilog_to_spice.py
+	$(PYTHON) tools/verilog_to_spice.py $< -o $@
+
+$(SEQ_BUILD)/seq_tb_rtl.vvp: bench/seq_tb.sv rtl/cedtick_seq.sv
+	mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -I rtl -o $@ bench/seq_tb.sv $(SEQ_MODELS)
+
+$(SEQ_BUILD)/seq_tb_gate.vvp: bench/seq_tb.sv $(SEQ_BUILD)/cedtick_seq.v
+	iverilog -g2012 -DGATE_LEVEL -I $(SEQ_BUILD) -o $@ bench/seq_tb.sv $(SEQ_MODELS)
+
+seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_gate.vvp
+	vvp -n $(SEQ_BUILD)/seq_tb_rtl.vvp
+	vvp -n $(SEQ_BUILD)/seq_tb_gate.vvp
+
+sim: seq
+	$(PYTHON) tools/run.py sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
+
+wake: seq
+	$(PYTHON) tools/run.py wake --corner $(CORNER) $(if $(filter command line,$(origin TEMP)),--temp $(TEMP)) $(if $(filter command line,$(origin VDD)),--vdd $(VDD))
+
+test: deps seq
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps seq
+	signoff run signoff/cedtick.toml
+
+layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

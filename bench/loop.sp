@@ -1,0 +1,40 @@
+cedtick v-to-i loop gain, two-sided injection
+.include ../cells/vi_bias.spice
+.param vdd=1.2 vref=0.4 rvref=100e3
+
+* the loop is opened in vi_bias_loop, the netlist that vi_bias closes with one wire from rtop to sense
+vsupply vdda 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref {rvref}
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+xloop vdda 0 vref pd vbp vbn rtop sense vi_bias_loop
+
+* dac and detector units on the bias lines
+xdacp dac_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=282 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vdacp dac_p 0 0.5
+xdetn vdda vbn 0 0 sg13_lv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* injection
+vprobe rtop sense dc 0 ac 0
+iprobe 0 rtop dc 0 ac 0
+
+.save v(rtop) i(vprobe)
+
+.control
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 40 10 100meg
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 100meg
+
+* tian return ratio
+let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*v(rtop) - ac1.v(rtop)*i(vprobe)) + ac1.v(rtop) + i(vprobe)))
+let gain_db = db(loop)
+let margin = 180 + 180/pi*cph(loop)
+meas ac ugf_hz when gain_db=0
+meas ac pm_deg find margin when gain_db=0
+meas ac dc_gain_db find gain_db at=10
+.endc
+.end

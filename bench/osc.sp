@@ -1,0 +1,48 @@
+cedtick core alone, duty cycle and frequency at one code
+.param code=56
+.include ../cells/cedtick_core.spice
+
+* supplies and vref through its source resistance
+vdda vdda 0 {vdd}
+vrefs vrefs 0 {vref}
+rrefs vrefs vref {rvref}
+vpd pds 0 0
+rpd pds pd 1k
+
+* trim pins through 1 kOhm
+vt0 trims0 0 {vdd*(code-2*floor(code/2))}
+vt1 trims1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 trims2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 trims3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 trims4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt5 trims5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt6 trims6 0 {vdd*floor(code/64)}
+rt0 trims0 trim0 1k
+rt1 trims1 trim1 1k
+rt2 trims2 trim2 1k
+rt3 trims3 trim3 1k
+rt4 trims4 trim4 1k
+rt5 trims5 trim5 1k
+rt6 trims6 trim6 1k
+
+xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
+xload oscb osc vdda 0 sg13g2_inv_1
+
+* the latch starts parked so that the operating point is not metastable, and the first period, which starts from that point, is not measured
+.ic v(xcore.xlatch.q0)=0 v(xcore.xlatch.qi)={vdd}
+.save v(osc) i(vdda) v(vdda)
+.tran 20n 150u 0 50n
+.control
+run
+meas tran supply_v find v(vdda) at=1u
+let half = supply_v/2
+meas tran rise2 when v(osc)=$&half rise=2
+meas tran rise4 when v(osc)=$&half rise=4
+meas tran high avg v(osc) from=$&rise2 to=$&rise4
+meas tran supply avg i(vdda) from=$&rise2 to=$&rise4
+let duty_pct = 100*high/supply_v
+let freq_khz = 2e-3/(rise4-rise2)
+let current_na = -1e9*supply
+print duty_pct freq_khz current_na
+.endc
+.end

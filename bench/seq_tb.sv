@@ -1,0 +1,374 @@
+`timescale 1ns/1ps
+
+`ifdef GATE_LEVEL
+`include "cedtick_seq.v"
+`else
+`include "cedtick_seq.sv"
+`endif
+
+module seq_tb;
+
+  localparam realtime PERIOD = 30500.0;
+  localparam realtime FIRST_RISE = 15000.0;
+  localparam realtime EDGE = 1.0;
+  localparam realtime WAKE_LIMIT = 200000.0;
+
+  logic rst_n;
+  logic en;
+  logic osc;
+  wire  pd;
+  wire  ready;
+  wire  clk_out;
+
+  cedtick_seq dut (
+    .rst_n  (rst_n),
+    .en     (en),
+    .osc    (osc),
+    .pd     (pd),
+    .ready  (ready),
+    .clk_out(clk_out)
+  );
+
+  int passed = 0;
+  int failed = 0;
+  int unknown_outputs = 0;
+  bit watch_unknown = 1'b0;
+
+  task automatic check(input bit condition, input string message);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+    end
+  endtask
+
+  // core stand-in
+  // the parked latch pulls osc low 1 ns after pd rises, so a pd edge inside a clk_out
+  // pulse shows up as a runt or as clk_out high after pd.
+  always begin
+    osc = 1'b0;
+    wait (pd === 1'b0);
+    fork
+      begin
+        #(FIRST_RISE);
+        forever begin
+          osc = 1'b1;
+          #(PERIOD / 2);
+          osc = 1'b0;
+          #(PERIOD / 2);
+        end
+      end
+      begin
+        wait (pd !== 1'b0);
+        #1;
+      end
+    join_any
+    disable fork;
+  end
+
+  // edge records
+  realtime osc_rise_time = 0;
+  realtime osc_fall_time = 0;
+  realtime ready_rise_time = 0;
+  realtime pd_rise_time = 0;
+  realtime pd_fall_time = 0;
+  realtime clk_rise_time = 0;
+  realtime clk_fall_time = 0;
+  bit clk_was_high = 1'b0;
+  int osc_rises = 0;
+  int clk_rises = 0;
+  int pd_rises = 0;
+
+  always @(posedge osc) begin
+    osc_rise_time = $realtime;
+    osc_rises++;
+  end
+
+  always @(negedge osc) osc_fall_time = $realtime;
+  always @(posedge ready) ready_rise_time = $realtime;
+  always @(negedge pd) pd_fall_time = $realtime;
+
+  always @(posedge pd) begin
+    pd_rise_time = $realtime;
+    pd_rises++;
+    #0.5;
+    check(clk_out === 1'b0, "pd rose while clk_out was high");
+  end
+
+  always @(posedge clk_out) begin
+    clk_rise_time = $realtime;
+    clk_was_high = 1'b1;
+    clk_rises++;
+    check(pd === 1'b0, "clk_out rose in power-down");
+  end
+
+  always @(negedge clk_out) begin
+    clk_fall_time = $realtime;
+    if (clk_was_high)
+      check($realtime - clk_rise_time >= 0.4 * PERIOD,
+            $sformatf("clk_out pulse of %0.3f us", ($realtime - clk_rise_time) / 1000.0));
+  end
+
+  always @(pd or ready or clk_out) begin
+    if (watch_unknown && (^{pd, ready, clk_out} === 1'bx)) begin
+      unknown_outputs++;
+      $display("UNKNOWN at %0.3f us: pd=%b ready=%b clk_out=%b",
+               $realtime / 1000.0, pd, ready, clk_out);
+    end
+  end
+
+  task automatic clear_counts;
+    osc_rises = 0;
+    clk_rises = 0;
+    pd_rises = 0;
+  endtask
+
+  task automatic wait_ready_rise(input realtime limit, output bit seen);
+    seen = 1'b0;
+    fork
+      begin
+        @(posedge ready);
+        seen = 1'b1;
+      end
+      #(limit);
+    join_any
+    disable fork;
+  endtask
+
+  task automatic wait_clk_rise(input realtime limit, output bit seen);
+    seen = 1'b0;
+    fork
+      begin
+        @(posedge clk_out);
+        seen = 1'b1;
+      end
+      #(limit);
+    join_any
+    disable fork;
+  endtask
+
+  task automatic wait_pd_rise(input realtime limit, output bit seen);
+    seen = 1'b0;
+    fork
+      begin
+        @(posedge pd);
+        seen = 1'b1;
+      end
+      #(limit);
+    join_any
+    disable fork;
+  endtask
+
+  // ready at the 4th osc rise counted from the last clear_counts, clk_out from the 5th
+  task automatic check_wake(input string label);
+    bit seen;
+
+    wait_ready_rise(WAKE_LIMIT, seen);
+    check(seen, {label, ": ready never rose"});
+    if (!seen)
+      return;
+    check(osc_rises == 4, $sformatf("%s: ready after %0d osc rises", label, osc_rises));
+    check(ready_rise_time - osc_rise_time < EDGE, {label, ": ready not on an osc rise"});
+    check(clk_rises == 0, {label, ": clk_out ran before ready"});
+
+    wait_clk_rise(2 * PERIOD, seen);
+    check(seen, {label, ": no clk_out after ready"});
+    check(osc_rises == 5, $sformatf("%s: first clk_out at osc rise %0d", label, osc_rises));
+    check(clk_rise_time - osc_rise_time < EDGE, {label, ": clk_out not on an osc rise"});
+
+    repeat (3) @(posedge osc);
+    #(EDGE);
+    check(clk_rises == osc_rises - 4,
+          $sformatf("%s: %0d clk_out rises for %0d osc rises", label, clk_rises, osc_rises));
+    check(pd === 1'b0 && ready === 1'b1, {label, ": not in run"});
+  endtask
+
+  task automatic check_parked(input string label, input realtime span);
+    int rises_before;
+
+    rises_before = osc_rises + clk_rises;
+    #(span);
+    check(pd === 1'b1 && ready === 1'b0 && clk_out === 1'b0, {label, ": not off"});
+    check(osc_rises + clk_rises == rises_before, {label, ": edges in power-down"});
+  endtask
+
+  realtime wake_start;
+  realtime wake_error;
+  realtime pd_high;
+  bit seen;
+
+  initial begin
+    // reset
+    // rst_n and en start unknown so that the reset is an edge at time zero
+    rst_n = 1'b0;
+    en = 1'b0;
+    #100;
+    watch_unknown = 1'b1;
+    check((^{pd, ready, clk_out}) !== 1'bx, "output unknown in reset");
+    check(pd === 1'b1 && ready === 1'b0 && clk_out === 1'b0, "reset does not power down");
+    rst_n = 1'b1;
+    check_parked("reset released with en low", 50000.0);
+
+    // plain wake
+    clear_counts();
+    en = 1'b1;
+    wake_start = $realtime;
+    #(EDGE);
+    check(pd === 1'b0, "plain wake: pd did not fall with en");
+    check_wake("plain wake");
+    wake_error = ready_rise_time - wake_start - (FIRST_RISE + 3 * PERIOD);
+    check(wake_error < EDGE && wake_error > -EDGE, "plain wake: ready not 3.5 periods after en");
+
+    // disable in the middle of a clk_out pulse
+    @(posedge clk_out);
+    #(PERIOD / 4);
+    en = 1'b0;
+    clear_counts();
+    @(negedge osc);
+    #(EDGE);
+    check(pd === 1'b0 && ready === 1'b1, "disable: left run before an osc rise");
+    @(posedge osc);
+    #(EDGE);
+    check(ready === 1'b0, "disable: ready still high after the osc rise");
+    check(pd === 1'b0, "disable: pd rose while clk_out was high");
+    wait_pd_rise(PERIOD, seen);
+    check(seen, "disable: pd never rose");
+    check(clk_rises == 1, $sformatf("disable: %0d clk_out pulses after en fell", clk_rises));
+    check(pd_rises == 1, $sformatf("disable: pd rose %0d times", pd_rises));
+    check(pd_rise_time >= clk_fall_time && pd_rise_time - osc_fall_time < EDGE,
+          "disable: pd not at the osc fall that ends the last pulse");
+    check_parked("disable", 3 * PERIOD);
+
+    // reset released with en high
+    rst_n = 1'b0;
+    #1000;
+    en = 1'b1;
+    check_parked("reset held with en high", 50000.0);
+    clear_counts();
+    rst_n = 1'b1;
+    #(EDGE);
+    check(pd === 1'b0, "reset released with en high: pd did not fall");
+    check_wake("reset released with en high");
+
+    // en raised during stop, before osc falls
+    @(negedge osc);
+    #(PERIOD / 4);
+    en = 1'b0;
+    @(posedge osc);
+    #(EDGE);
+    check(ready === 1'b0 && pd === 1'b0, "en raised during stop: stop not entered");
+    clear_counts();
+    #(PERIOD / 4);
+    en = 1'b1;
+    @(negedge osc);
+    clear_counts();
+    fork
+      begin
+        @(posedge pd);
+        @(negedge pd);
+      end
+      #(2 * FIRST_RISE);
+    join_any
+    disable fork;
+    pd_high = (pd_rises == 0) ? 0.0 : pd_fall_time - pd_rise_time;
+    $display("pd high for %0.3f ns when en returns during stop", pd_high);
+    check(pd === 1'b0, "en raised during stop: macro stayed off");
+    check_wake("en raised during stop");
+
+    // en pulse shorter than the first ramp
+    en = 1'b0;
+    wait_pd_rise(2 * PERIOD, seen);
+    check(seen, "short en pulse: no power-down before the test");
+    #(5 * PERIOD);
+    clear_counts();
+    en = 1'b1;
+    #(FIRST_RISE * 2 / 3);
+    en = 1'b0;
+    #(EDGE);
+    check(pd === 1'b1, "short en pulse: pd did not rise with en");
+    check_parked("short en pulse", 2 * PERIOD);
+    check(osc_rises == 0 && clk_rises == 0, "short en pulse: osc or clk_out toggled");
+
+    // en pulse ending in the first osc high phase
+    clear_counts();
+    en = 1'b1;
+    @(posedge osc);
+    #(PERIOD / 6);
+    en = 1'b0;
+    #(2 * EDGE);
+    check(pd === 1'b1 && osc === 1'b0, "en pulse past the first rise: not parked");
+    check_parked("en pulse past the first rise", 2 * PERIOD);
+
+    // en falling during count
+    clear_counts();
+    en = 1'b1;
+    repeat (2) @(posedge osc);
+    #(PERIOD / 4);
+    en = 1'b0;
+    #(EDGE);
+    check(pd === 1'b1, "en falling during count: pd did not rise at once");
+    check(ready === 1'b0 && clk_rises == 0, "en falling during count: clock released");
+    check_parked("en falling during count", 2 * PERIOD);
+
+    // the rise counter must start from zero again
+    clear_counts();
+    en = 1'b1;
+    check_wake("wake after an aborted count");
+
+    // reset during a high clk_out phase
+    @(posedge clk_out);
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    #(EDGE);
+    check(ready === 1'b0, "reset in a clk_out pulse: ready not cleared at once");
+    check(pd === 1'b0 && clk_out === 1'b1, "reset in a clk_out pulse: pulse cut short");
+    wait_pd_rise(PERIOD, seen);
+    check(seen, "reset in a clk_out pulse: pd never rose");
+    check(pd_rise_time >= clk_fall_time && pd_rise_time - clk_fall_time < EDGE,
+          "reset in a clk_out pulse: pd not at the end of the pulse");
+    check(clk_fall_time - clk_rise_time >= PERIOD / 2 - EDGE,
+          "reset in a clk_out pulse: pulse shorter than half a period");
+    check_parked("reset in a clk_out pulse", 2 * PERIOD);
+
+    // reset during a low clk_out phase powers down at once
+    clear_counts();
+    rst_n = 1'b1;
+    check_wake("wake after reset");
+    @(negedge clk_out);
+    #(PERIOD / 8);
+    clear_counts();
+    rst_n = 1'b0;
+    #(EDGE);
+    check(pd === 1'b1 && ready === 1'b0, "reset in a low phase: no power-down at once");
+    check_parked("reset in a low phase", 2 * PERIOD);
+    check(clk_rises == 0, "reset in a low phase: clk_out pulsed after reset");
+
+    // disable between ready and the first clk_out
+    clear_counts();
+    rst_n = 1'b1;
+    wait_ready_rise(WAKE_LIMIT, seen);
+    check(seen, "disable before the first clk_out: ready never rose");
+    #(PERIOD / 4);
+    en = 1'b0;
+    clear_counts();
+    @(negedge osc);
+    #(EDGE);
+    check(pd === 1'b0, "disable before the first clk_out: pd rose with the gate open");
+    wait_pd_rise(2 * PERIOD, seen);
+    check(seen, "disable before the first clk_out: pd never rose");
+    check(clk_rises == 1,
+          $sformatf("disable before the first clk_out: %0d clk_out pulses", clk_rises));
+    check(pd_rises == 1, $sformatf("disable before the first clk_out: pd rose %0d times", pd_rises));
+    check(pd_rise_time >= clk_fall_time && pd_rise_time - osc_fall_time < EDGE,
+          "disable before the first clk_out: pd not at the end of the pulse");
+    check_parked("disable before the first clk_out", 2 * PERIOD);
+
+    #1000;
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,44 @@
+.subckt srlatch vdda vss set_n clr_n pd q qb osc
+* q = nand(set_n, qi), qi = nand3(clr_n, q0, pd_n)
+* power-down forces qi high, and with set_n held high by the detector q parks low, so c1 charges first
+* every device is thick oxide because the latch stays powered in power-down, where a thin-oxide nmos leaks 1 to 4 nA at ff and 70 C
+
+* pd inverter
+xmp0 pdn pd vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size thick oxide
+xmn0 pdn pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size thick oxide
+
+* set side nand
+xmp1 q0 set_n vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ latch only drives its buffers
+xmp2 q0 qi vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn1 q0 set_n n1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice wide for the stack of two
+xmn2 n1 qi vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clear side nand3 with pd_n
+xmp3 qi clr_n vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp4 qi q0 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp5 qi pdn vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn3 qi clr_n n2 vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three wide for the stack of three
+xmn4 n2 q0 n3 vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmn5 n3 pdn vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* q buffer, two stages to the steering and reset gates
+xmp6 q1 q0 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn6 q1 q0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp7 q q1 vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two switch gates and wiring, about 10 fF
+xmn7 q q1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* qb buffer
+xmp8 qb1 qi vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn8 qb1 qi vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp9 qb qb1 vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same load as q
+xmn9 qb qb1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* osc buffer to the sequencer
+xmp10 osc q1 vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the sequencer clock pins across the macro
+xmn10 osc q1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wiring, estimated
+cwsn set_n vss 3f
+cwcn clr_n vss 3f
+cwo osc vss 10f
+.ends
