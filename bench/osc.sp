@@ -31,7 +31,7 @@ xload oscb osc vdda 0 sg13g2_inv_1
 * the latch starts parked so that the operating point is not metastable, and the first period, which starts from that point, is not measured
 .ic v(xcore.xlatch.q0)=0 v(xcore.xlatch.qi)={vdd}
 .save v(osc) i(vdda) v(vdda)
-.tran 20n 150u 0 50n
+.tran 20n 150u
 .control
 run
 meas tran supply_v find v(vdda) at=1u

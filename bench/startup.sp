@@ -6,6 +6,7 @@ cedtick bias start-up from the zero-current state
 * supplies, ramp at 0 and a long and a 1 us power-down later
 vsupply vdda 0 pwl(0 0 10u {vdd})
 vbias_supply vdda_bias 0 pwl(0 0 10u {vdd})
+vdac_supply vdda_dac 0 pwl(0 0 10u {vdd})
 vreference vref_source 0 {vref}
 rreference vref_source vref {rvref}
 vpd pd_drive 0 pwl(0 0 200u 0 200.001u {vdd} 400u {vdd} 400.001u 0 600u 0 600.001u {vdd} 601u {vdd} 601.001u 0)
@@ -21,7 +22,7 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 xbias vdda_bias 0 vref pd vbp vbn vi_bias
-xdac vdda 0 vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd iout idac
+xdac vdda_dac 0 vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd iout idac
 
 * steering switch into a held ramp node
 xswitch iout switch_gate ramp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,9 +32,10 @@ vramp ramp 0 0.2
 * detector units on the bias lines
 xdetp detector_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=60 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdetp detector_p 0 0.4
-xdetn vdda vbn 0 0 sg13_lv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdetn vdetn vbn 0 0 sg13_hv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vdetn vdda vdetn 0
 
-.save i(vramp) i(vbias_supply) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
+.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetn) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
 
 .control
 tran 20n 800u
@@ -66,5 +68,9 @@ let ibias = -i(vbias_supply)*1e9
 meas tran ibias_na avg ibias from=790u to=799u
 let iout_n = iout*1e9
 meas tran iout_na avg iout_n from=790u to=799u
+let iunit_n = i(vdetn)*1e9/20
+meas tran iunit_vbn_na avg iunit_n from=790u to=799u
+let ipd = -(i(vbias_supply) + i(vdac_supply))*1e9
+meas tran ipd_na avg ipd from=390u to=400u
 .endc
 .end

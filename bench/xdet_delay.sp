@@ -16,6 +16,7 @@ rr vr0 vref {rvref}
 cwref vref 0 20f
 
 * bias lines, released with pd
+* The bias current steps up a decade every 4 us, so vbp and vbn move roughly linearly over 20 us.
 ibp vbp 0 pwl(0 0 1u 0 1.001u 1p 5u 10p 9u 100p 13u 1n 17u 4n 21u 10n)
 xmbp vbp vbp vdda vdda sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 ibn vdda vbn pwl(0 0 1u 0 1.001u 1p 5u 10p 9u 100p 13u 1n 17u 4n 21u 10n)
@@ -37,6 +38,7 @@ xmln rst0 out_n nl 0 sg13_lv_nmos w=0.6u l=0.2u as=0.2p ad=0.2p ps=1.88u pd=1.88
 xmhp rst0 hold vdda vdda sg13_lv_pmos w=0.3u l=0.2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmhn nl hold 0 0 sg13_lv_nmos w=0.6u l=0.2u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 rrst rst0 rst 1k
+* same reset switch as in steer
 xmrst inp rst 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwout out_n 0 3f
 
@@ -47,8 +49,9 @@ xidle vdda 0 held vref vbp vbn pd idle_n xdet
 xcheld held 0 cap_cmim w=46.9u l=46.9u
 xmheld held vdda 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.tran 5n {tend}
-.save v(inp) v(vref) v(out_n) i(vdet) v(xdut.n1) v(xdut.x2) v(xdut.a)
+* A step limit above 2 ns stalls on timestep too small at the regenerative edge.
+.tran 2n {tend}
+.save v(inp) v(vref) v(out_n) i(vdet) v(xdut.n1) v(xdut.x2)
 
 .meas tran out_min min v(out_n) from=1u to={t1}
 .meas tran false_low param='out_min/vdd'
@@ -63,6 +66,7 @@ xmheld held vdda 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 .meas tran fall127 when v(out_n)='vdd/2' fall=1 td={t3}
 .meas tran rise127 when v(out_n)='vdd/2' rise=1 td={t3}
 .meas tran trip_v find v(xdut.n1) when v(xdut.x2)='vdd/2' fall=1 td={t2}
+* 16 us from the start of the code-64 ramp, so the crossing at slow falls inside
 .meas tran idet avg i(vdet) from={t2} to={h2}
 .meas tran vref_max max v(vref) from={t2} to={h2}
 .meas tran vref_min min v(vref) from={t2} to={h2}

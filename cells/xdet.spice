@@ -1,17 +1,18 @@
 .subckt xdet vdda vss inp vref vbp vbn pd out_n
 * header and pd_n
-xmh vddh pd vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ under 1 mV drop at the 60 nA peak
+xmh vddh pd vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well under 1 mV drop at the 50 nA peak
 xmpi pdn pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ l=0.5u for low leakage while pd is high
-xmni pdn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lv nmos leaks least at minimum length
+xmni pdn pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ narrow, its gate leaks about 1 nA/um at ff 70 C while pd is high
 
 * input pair
+* Bulks go to vddh. With the bulks on tail, the well swing kicked vref by over 10 mV at each reset.
 xmt tail vbp vddh vddh sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 24 units, 15 nA, sets the delay near 1 us at the typical slope
-xm1 d1 inp tail vddh sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um2 for a few mV of offset, vsd of the tail above 0.3 V at slow
+xm1 d1 inp tail vddh sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um2 for a few mV of offset, leaves 0.3 V across the tail at slow
 xm2 n1 vref tail vddh sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * mirror load
-* Each side is four short devices in series. A long lv nmos leaks more than the 5 nA branch
-* current at ff 70 C, which collapses the diode voltage and leaves a 40 mV offset.
+* Each side is four short devices in series. A long lv nmos leaks more than the 7.5 nA branch
+* current at ff 70 C, which collapses the diode voltage and leaves tens of mV of offset.
 xmn10 d1 d1 m10 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn11 m10 d1 m11 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn12 m11 d1 m12 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,12 +24,15 @@ xmn23 m22 d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmn3 n1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ holds n1 low in power-down
 
 * starved inverter
+* Every starving source is a pmos on vbp and vbn stays unused, because an nmos unit on vbn leaks
+* more than I_u at ff 70 C and would neither mirror nor switch off there.
 * The starving source sits on vdda, not vddh, so that the x2 preset has no path back into vddh in power-down.
-xmps p1 vbp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about 35 nA, enough to lift x2 within 100 ns after the reset
+xmps p1 vbp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about 26 nA, lifts x2 within 100 ns after the reset
 xmpw x2 n1 p1 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnc x2 tail s2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode on the tail node, which sits near vref + vsg whatever vdda is
-xmnw s2 n1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trip is its vgs at the starving current, under 0.5 V at ss 0 C
-xmpx x2 pdn vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ presets x2, then its off leakage outweighs xmnw while vbp is still at vdda
+xmnw s2 n1 s3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trip is its vgs at the starving current, under 0.5 V at ss 0 C
+xmns s3 pdn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third device in the stack, cuts the preset current in power-down
+xmpx x2 pdn vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ presets x2, then its off leakage outweighs xmnw while vbp is still at vdda
 
 * regeneration into n1
 xmpg p5 vbp vddh vddh sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units, must stay below the tail so n1 can recover
@@ -37,10 +41,10 @@ xmpf n1 x2 p5 vddh sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 * second inverter, pull-up starved
 xmp8 p3 vbp vddh vddh sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ bounds the crowbar while x2 rises slowly after the reset
 xmp3 a x2 p3 vddh sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmn4 a x2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmn4 a x2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * output nand with pd_n
-xmp6 out_n a vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up bounds the crowbar while a rises, still a 10 ns edge into the latch
+xmp6 out_n a vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up bounds the crowbar while a rises, still a 5 ns edge into the latch
 xmp7 out_n pdn vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmn6 out_n a n6 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn7 n6 pdn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -42,7 +42,7 @@ xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 .ic v(xcore.xlatch.q0)=0 v(xcore.xlatch.qi)={{vdd}}
 .save v(osc) i(vdda)
-.tran 20n {stop:.6g} 0 50n
+.tran 20n {stop:.6g}
 """
 
 
@@ -58,10 +58,13 @@ def measure(table, vdd, code, temp):
     return Oscillation(code, vdd, temp, period, duty, float(current), periods)
 
 
-def run_core(setup, code, vdd=None, temp=None, stop=230e-6, name=None):
+def run_core(setup, code, vdd=None, temp=None, stop=None, name=None):
     vdd = setup.vdd if vdd is None else vdd
     temp = setup.temp if temp is None else temp
     name = name or f"core_c{code}_{vdd:g}v_{temp:g}c"
+    if stop is None:
+        # four rises after the first at the longest period of the slow corner
+        stop = 170e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
     table = sim.run(setup, name, core_body(code, stop), ["v(osc)", "i(vdda)"], vdd, temp,
                     includes=[sim.ROOT / "cells/cedtick_core.spice", sim.stdcells()])
     return measure(table, vdd, code, temp)

@@ -59,7 +59,7 @@ def from_corner(name, folder, vdd=None, temp=None, seed=None):
                 ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"), ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"),
                 ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
     header = "\n".join(f".lib {models}/corner{file}.lib {section}" for file, section in sections)
-    header += f"\n.option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12\n"
+    header += f"\n.option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12 chgtol=1e-17\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below is a concrete failing case. The first table holds the findings on the architecture, the second the cases from a later review of the plan. The last column names the bench or test of this project that covers the case, or says that it is not covered yet and why.
+
+Architecture
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 5-transistor PMOS-input OTA cannot drive the gate of the resistor mirror directly. Its output stays below its tail node (about 0.7 V) while the mirror gate sits near 0.81 V at 1.2 V and 0.93 V at 1.32 V, so the loop has no operating point.
+     - fatal
+     - The OTA drives an NMOS gain device whose drain sinks a diode line that carries the resistor mirror alone. A replica device feeds vbp for the idac and the detectors.
+     - startup bench (offset_mv at three corners), loop bench
+   * - R2
+     - The detector delay was budgeted at 0.45 us, but a 10 nA tail on a 5 fF node gives about 1 us plus the starved inverter. At the slow corner the trim ran out of range and left the frequency 1.5 to 2% low.
+     - serious
+     - Delay budgeted at 1.2 us (1.5 us slow). C is chosen from a typical run with the real delay so that typical trims near code 56.
+     - trim bench at three corners (freq_trimmed, code, freq_code0_khz, freq_code127_khz)
+   * - R3
+     - rhigh is narrowed twice by the PDK, so a resistor sized on drawn squares comes out 19% high and the slow corner needs more than the full trim range.
+     - serious
+     - rhigh sized on its effective width (0.42 um at a drawn 0.5 um).
+     - trim bench (code at each corner), startup bench (iref_na)
+   * - R4
+     - A 5.7 pF compensation capacitor slewed by a 15 nA tail, and a loop released at 10% of its final current, settled in 120 us, which put ready at 233 us at the slow corner.
+     - serious
+     - The loop line carries the resistor mirror alone, compensation is small, the vbp line is held to 3 pF, and the start-up carries the loop above 30% of its final current before it lets go.
+     - loop bench (bias_loop_pm), startup bench (bias_startup), wake bench (wake_ready)
+   * - R5
+     - Power-down opened the headers only, so vbp floated low. On wake every unit on vbp carried about 1 uA, C1 reached Vref in 10 ns and the sequencer counted four false cycles.
+     - serious
+     - In power-down, always-on switches pull the PMOS bias lines to vdda and the NMOS lines to vss.
+     - startup bench (long and 1 us power-down), wake bench (c1_first, wake_settle)
+   * - R6
+     - off was left only on a rising en, so a reset released with en high, or en raised during stop, left the macro off.
+     - serious
+     - off is left on the level of en and rst_n, and stop returns through off to count.
+     - tests/test_seq.py (seq_tb sequences at RTL and gate level)
+   * - R7
+     - rst_n raised pd at once, so the parked latch cut a high clk_out phase 13 us short.
+     - minor
+     - A reset clears the state and ready at once, and pd rises only after clk_out is low.
+     - tests/test_seq.py (reset during a high clk_out phase)
+   * - R8
+     - Binary trim searches, 30 whole-macro mismatch runs and faults on long rows added up to about 205 CPU minutes.
+     - serious
+     - Trim searches fit the period against 1/I(code) from two runs and check with a third. The mismatch run uses the core alone. Faults go on short rows.
+     - every bench prints cpu_s. The CI wall time is in the README.
+   * - R9
+     - A starved inverter driving the latch with 360 ns edges costs about 1.4 pJ an edge, which takes the running power to 0.44 uW and beyond.
+     - serious
+     - A regenerative stage after the starved inverter gives the latch fast edges.
+     - trim bench (run_power at tt)
+   * - R10
+     - The model took one detector delay at the trimmed slope and C from the capacitor array alone, so at code 0 it ran 1.9 to 2.9% short.
+     - serious
+     - The delay is taken at three slopes with its real load, and C from one ramp with the switches and detectors attached.
+     - not covered yet. The model and its bench are not built (signoff/pending).
+   * - R11
+     - The first detector stage cannot rise above about 0.7 V, so a starved inverter tripping near vdda/2 may never switch at the fast corner.
+     - serious
+     - The starved inverter trips below 0.5 V at every corner, set by its starving currents.
+     - xdet_delay bench at three corners, trim bench at 1.32 V, wake bench at the fast corner
+   * - R12
+     - The starved inverter swings a fixed share of vdda, so its delay moves 0.19% of the half period over the supply range, against 0.1% budgeted.
+     - minor
+     - The detector share of the supply budget is 0.2%, with a faster starved stage.
+     - trim bench (supply_sensitivity and its stretch row)
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - en falls in run, the sequencer enters stop at a rise of osc, and en rises again before osc falls. When osc falls the state passes through off, and pd could pulse for a few gate delays, too short to reset the bias lines and the capacitors. A short low on en during count gives the same short pd pulse.
+     - serious
+     - STATUS_D1
+     - COVER_D1
+   * - D2
+     - In power-down the starved nodes of the detectors float. When pd falls the latch and the output hold are released at once while the bias needs tens of microseconds, so both detector outputs may read low, q and qb both go high, osc rises with no C1 ramp, and the false edge counts as one of the four.
+     - serious
+     - STATUS_D2
+     - COVER_D2
+   * - D3
+     - Supply sensitivity, drift and duty cycle must be met on the extracted core, but no subcircuit holds just the drawn blocks (steer, capbank, both detectors, latch), so the wiring between them is never extracted or simulated.
+     - serious
+     - STATUS_D3
+     - COVER_D3
