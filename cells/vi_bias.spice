@@ -59,7 +59,7 @@ xmnb vbn vbn vss vss sg13_hv_nmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=
 * start-up
 xmsw sense_ref pd_n vref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms start rtop sense_ref sense_ref sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ on while rtop is well below vref, so the release follows the current in the resistor
-xmsn start gain_source vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsn start gain_source vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate area, because the gain source floats up in power-down and this gate tunnels to start
 xmkd kick start kick_low vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stacked, so the off leakage at 70 C stays below xmk
 xmkd2 kick_low start vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk kick vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ draws nothing once kick is high

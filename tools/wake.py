@@ -10,7 +10,7 @@ from tools.core import TARGET_HZ, fit_code  # noqa: E402
 from tools.waveform import WaveformError, crossings  # noqa: E402
 
 ENABLE_AT = 10e-6
-STOP = 600e-6
+STOP = 520e-6
 CLEAN_PCT = 1.0
 
 
