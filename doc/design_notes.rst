@@ -3,6 +3,75 @@ Design notes
 
 Each entry is a failure met while building the first cut, with its cause and the fix.
 
+Simulation of the whole core
+----------------------------
+
+Load inverter connected backwards
+   The sg13g2_inv_1 that stands for the sequencer input was connected with its output on osc, so the latch fought it and osc sat at 0.16 V. The kit cell lists its output first (Y A VDD VSS), and the benches now follow that order.
+
+Metastable latch from the operating point
+   ngspice found the operating point of the running core with the latch at mid-rail, where it stayed for tens of microseconds. The core benches now start the latch parked with an initial condition on its two inner nodes, and the first period, which starts from that point, is not measured.
+
+Timestep too small at each crossing
+   Every core run stopped with a timestep of 6e-20 s at the regenerative edge of a detector (reported at vref). A 2 ns step limit avoided it at five times the run time. The cause was the default charge tolerance of 10 fC, which is larger than the charge on most nodes of a circuit biased at nanoamperes. All runs now set chgtol=1e-17, together with rshunt=1e12, and need no step limit.
+
+Thin-oxide NMOS leakage at the fast corner
+   A thin-oxide NMOS leaks 1 to 4 nA at zero gate voltage at ff and 70 C, whatever its length (most near l=0.5u). Every device that stays powered in power-down (latch, pd inverters, clamps) and the reset switches on c1 and c2 are thick oxide, and the NMOS bias unit on vbn is an sg13_hv_nmos.
+
+Bias chain
+----------
+
+PMOS width does not scale the current
+   A w=32u l=2u PMOS in weak inversion carried 4 to 22 times the current of a w=0.5u unit instead of 64 times, because of the narrow-width effect. Every multiple of a bias unit is drawn as copies of the unit.
+
+Offset from low OTA gain
+   The thin NMOS load of the OTA has an Early voltage near 1.5 V, and with the gain gate well above the OTA mirror node the offset reached 6 mV. The OTA load now returns to the degenerated source of the gain device at the same current density, and the gain devices are twice as long as the load. The offset is under 0.3 mV at every corner.
+
+No phase margin with an undegenerated gain device
+   The gain device had more transconductance than the OTA, and the loop had 5 degrees of margin. The gain and replica devices share a source resistor of rhigh (about 0.36 V), which also sets the gain gate near 0.45 V.
+
+Supply sensitivity of 1.1%
+   The self-cascoded mirrors of the loop and replica lines left their lower devices in triode, so the mirror ratios followed vdda and the idac output moved 1.1% over 1.08 to 1.32 V. Wider upper devices give each lower device over 100 mV, and the figure fell to 0.12%.
+
+vbp kicked above vdda on wake
+   The wells of the idac units sat on the switched rail, and the rail step coupled vbp up to 1.5 V. Every PMOS well of the bias chain is on vdda.
+
+Start-up on a supply ramp
+   The start-up was released by current on vbp, which starts at 0 V on a supply ramp, so at the slow corner it let go before the loop held and the loop never started. The release now follows rtop, and the injector is fed from vref so that the gain gate is never driven above 0.4 V.
+
+Overshoot and slow settling
+   The Miller capacitor from the gain gate to its source charged through the 9.6 MOhm source resistor, and injection from the rail lifted the gain source to 0.78 V. The capacitor now goes to vss at 0.5 pF and the replica current is doubled.
+
+Power-down leakage of the bias chain
+   With pd high, the gain and replica stacks leaked from the clamped lines into the grounded source resistor (42 nA at the fast corner), the idac units drew n-well junction current from wells on vdda, and thin-oxide gates on pd and trim tunnelled about 1 nA per um of width. A thick switch opens the source resistor in power-down, vcas parks at vdda behind thick cascodes, and the pd and trim inverters are thick oxide. vi_bias still leaks about 3 nA at ff and 70 C (see signoff/pending).
+
+Leakage figures from short transients
+   Floating nodes in power-down charge at a few mV per microsecond, so a current averaged over a short window includes charging current. The power-down benches average after 20 us.
+
+Crossing detector
+-----------------
+
+Crowbar from a strong keeper
+   A keeper on the second inverter fought the slow fall of the starved node and took about 400 fC per crossing. The crossing is now made regenerative by feeding current into the first-stage output instead.
+
+Crowbar in the second inverter
+   The slow starved node drove a plain inverter and drew 36 nA at tt and 76 nA at fast. The second inverter is starved on its pull-up and the output NAND has weak pull-ups.
+
+Offset from a leaking mirror load
+   A long thin NMOS mirror load lost its diode voltage to leakage at the fast corner and gave 40 mV of offset. Each side is four short devices in series.
+
+Supply sensitivity from drain-induced barrier lowering
+   The pull-down of the starved inverter saw its drain near vdda when it tripped, so the delay moved 34 ns over the supply range. A cascode on the tail node brought this to 10 ns.
+
+Kick-back into vref
+   With the pair bulks on the tail, each reset kicked vref by 14 mV and stalled the simulator. The bulks are on the switched rail, and the kick is 1.3 mV.
+
+Power-down paths
+   The preset of the starved node leaked back through the starving source into the switched rail (8 nA), and the pull-down stack leaked 0.65 nA. The starving source sits on vdda and a third device gated by pd_n is in the stack, for 0.74 nA a detector at ff and 70 C.
+
+Early trip at the fast corner
+   A short regenerative device leaked into the first-stage output and made the fast corner trip early, so the delay moved the wrong way with slope. It is 0.5 um long.
+
 Wake sequencer
 --------------
 

@@ -32,6 +32,7 @@ class Setup:
     temp: float
     params: dict = field(default_factory=dict)
     cpu: float = 0.0
+    retries: int = 0
 
 
 def from_signoff():
@@ -59,7 +60,7 @@ def from_corner(name, folder, vdd=None, temp=None, seed=None):
                 ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"), ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"),
                 ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
     header = "\n".join(f".lib {models}/corner{file}.lib {section}" for file, section in sections)
-    header += f"\n.option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12 chgtol=1e-17\n"
+    header += f"\n.option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12 chgtol=1e-17 abstol=1e-14\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
@@ -85,14 +86,29 @@ def spiceinit(folder):
 
 
 def run(setup, name, body, vectors, vdd=None, temp=None, includes=(), minutes=15):
-    """One ngspice run of body at the setup's corner. Returns the saved vectors by name."""
+    """One ngspice run of body at the setup's corner. Returns the saved vectors by name.
+
+    A run that stops on a timestep too small is run once more with a tighter truncation error (trtol=1),
+    and says so, because the regenerative edge of a detector still trips ngspice now and then.
+    """
+    try:
+        return _run(setup, name, body, vectors, vdd, temp, includes, minutes, "")
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"# {name}: timestep too small, run again with trtol=1")
+        setup.retries += 1
+        return _run(setup, name, body, vectors, vdd, temp, includes, minutes, ".option trtol=1")
+
+
+def _run(setup, name, body, vectors, vdd, temp, includes, minutes, options):
     vdd = setup.vdd if vdd is None else vdd
     temp = setup.temp if temp is None else temp
     folder = setup.folder
     deck, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     params = "".join(f".param {key}={value}\n" for key, value in setup.params.items())
-    lines = [f"* {name} at {setup.corner}, {vdd:g} V, {temp:g} C", setup.header.rstrip(), f".temp {temp}", f".param vdd={vdd}",
+    lines = [f"* {name} at {setup.corner}, {vdd:g} V, {temp:g} C", setup.header.rstrip(), options, f".temp {temp}", f".param vdd={vdd}",
              params.rstrip(), f".include {setup.netlist}", *(f".include {path}" for path in includes), body.rstrip(),
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
              f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
@@ -109,8 +125,9 @@ def run(setup, name, body, vectors, vdd=None, temp=None, includes=(), minutes=15
     setup.cpu += (after.children_user + after.children_system) - (before.children_user + before.children_system)
     setup.cpu += time.process_time() - started
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or (found := ERRORS.search(done.stdout + done.stderr)):
-        cause = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    found = ERRORS.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        cause = found[0] if found else f"exit code {done.returncode}"
         raise SimulationError(f"{deck}: ngspice failed ({cause}); see {log}")
     return read_table(data)
 

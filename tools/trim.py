@@ -30,6 +30,7 @@ def main():
     print(f"duty_pct = {100 * chosen.duty:.3f}")
     print(f"freq_code0_khz = {ends[0].freq / 1e3:.4f}")
     print(f"freq_code127_khz = {ends[1].freq / 1e3:.4f}")
+    print(f"retries = {setup.retries}")
     print(f"cpu_s = {setup.cpu:.1f}")
 
 

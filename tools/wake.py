@@ -93,6 +93,7 @@ def main():
     print(f"code = {chosen.code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"retries = {fit.retries + setup.retries}")
     print(f"cpu_s = {fit.cpu + setup.cpu:.1f}")
     if not figures["c1_first"]:
         print("error: the first ramp after power-down was not on c1, or osc rose before c1 crossed vref")

@@ -1,0 +1,81 @@
+# Cedtick
+
+Cedtick is a 32.768 kHz relaxation-oscillator hard macro on IHP SG13G2, made as the sleep clock of a wearable ECG patch SoC. It runs on about 0.3 uW, powers down to a few nanoamperes and wakes with a defined first edge. One trimmed current, a copy of Vref/R through an rhigh resistor, is steered alternately into two equal cap_cmim capacitors. Each capacitor has its own crossing detector referred to the same Vref, and an SR latch toggles the steering and resets the idle capacitor, so the period is
+
+    T = 2 (Vref C / I + t_xing + t_logic + t_reset) = 2 (R C / k + t_d)
+
+and Vref cancels. The core follows the time-domain configurable analog block of *Design of Field-Programmable Mixed-Signal IC with Time-Domain Configurable Analog Block* (Seoul National University, sections 2.2 and 2.3.1), set up as a fixed relaxation oscillator. A wake sequencer in SystemVerilog, synthesised to sg13g2 standard cells, powers the core up, counts four cycles and then gates the clock out glitch-free.
+
+```
+ vdda ──┬─────────────┬─────────────────────────────────────────┐
+        │             │                                         │
+ vref ──┼─► vi_bias ─ vbp, vbn ─► idac ─ iout ─► steer ─┬─ c1 ─► xdet ─ set_n ─┐
+(rvref) │   (OTA, rhigh,         trim[6:0]              │                    srlatch ─ q, qb ─► steer
+        │    start-up)                                  └─ c2 ─► xdet ─ clr_n ─┘   │
+        │                                      capbank (C1, C2)                  osc
+ vddd ──┴─► cedtick_seq (sg13g2 cells) ◄── osc ────────────────────────────────────┘
+ en, rst_n ──►    ──► pd (to every analog block), ready, clk_out
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdda | supply | analog supply, 1.08 to 1.32 V |
+| vddd | supply | sequencer supply, same range, kept apart so that its leakage is measured on its own |
+| vss | supply | ground |
+| vref | input | 0.4 V reference from the SoC, drives MOS gates only (source resistance up to 100 kOhm) |
+| rst_n | input | asynchronous reset of the sequencer, low active |
+| en | input | enable; the macro runs while en and rst_n are high |
+| trim[6:0] | input | frequency trim, I = (95 + code) I_u, code 56 to 60 at typical |
+| ready | output | high from the fourth oscillator rise after enable until disable |
+| clk_out | output | gated 32.768 kHz clock, the first pulse is the fifth oscillator period |
+
+## Operation
+
+With en low the sequencer holds pd high. The sg13_hv_pmos headers of the bias, the idac and the detectors are open, both capacitors are discharged, the bias lines are clamped to the rails and the latch is parked with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down). The bias loop settles in tens of microseconds, the first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp and NMOS line vbn, start-up, power-down clamps |
+| idac | cells/idac.spice | 95 fixed units plus binary bits of 1 to 64 units on vbp, cascoded, with bit switches |
+| steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches |
+| capbank | cells/capbank.spice | 2 x 8 unit cap_cmim of 16.55 um in a common-centroid array, 3.31 pF a side |
+| xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down |
+| srlatch | cells/srlatch.spice | thick-oxide NAND latch parked by pd, buffers for q, qb and osc |
+| cedtick_core | cells/cedtick_core.spice | the blocks above |
+| cedtick_seq | rtl/cedtick_seq.sv | wake sequencer, synthesised by flow/synth.tcl |
+| cedtick | cells/cedtick.spice | core and sequencer |
+
+## Use
+
+Two commands set up a fresh machine and run the project. The first runs the tests, the second the main job, the whole sign-off:
+
+    make test
+    make signoff
+
+Both install the Python packages of requirements.txt first (numpy, scipy, pytest, matplotlib, all served from PyPI) and build the sequencer netlist from source. The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT, and signoff, the sign-off command of this workplace. The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that the macro is not signed off.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80 | one transistor-level transient of the core, prints frequency, duty cycle and supply current |
+| make wake CORNER=ss TEMP=0 | fits the corner's code at 27 C and 1.2 V, then wakes the whole macro from power-down and prints the time to ready and the periods that follow |
+| make seq | synthesises the sequencer and writes its SPICE netlist under build/seq |
+| make seq-bench | runs the sequencer testbench on the RTL and on the gate netlist |
+| make layout, make model, make datasheet | not built yet, see signoff/pending |
+
+## Verification
+
+BENCH_TABLE
+
+## Budget
+
+BUDGET_TABLE
