@@ -35,7 +35,7 @@ vdetp detector_p 0 0.4
 xdetn vdetn vbn 0 0 sg13_hv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdetn vdda vdetn 0
 
-.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetn) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
+.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetn) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
 
 .control
 tran 20n 800u
@@ -70,7 +70,9 @@ let iout_n = iout*1e9
 meas tran iout_na avg iout_n from=790u to=799u
 let iunit_n = i(vdetn)*1e9/20
 meas tran iunit_vbn_na avg iunit_n from=790u to=799u
+let iunit_p = i(vdetp)*1e9/60
+meas tran iunit_vbp_na avg iunit_p from=790u to=799u
 let ipd = -(i(vbias_supply) + i(vdac_supply))*1e9
-meas tran ipd_na avg ipd from=390u to=400u
+meas tran ipd_na avg ipd from=380u to=400u
 .endc
 .end

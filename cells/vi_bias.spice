@@ -19,7 +19,8 @@ xr5 r5 r6 vss rhigh w=0.5u l=247u
 xr6 r6 r7 vss rhigh w=0.5u l=247u
 xr7 r7 r8 vss rhigh w=0.5u l=247u
 xr8 r8 r9 vss rhigh w=0.5u l=247u
-xr9 r9 vss vss rhigh w=0.5u l=247u
+xr9 r9 resistor_foot vss rhigh w=0.5u l=247u
+xmrf resistor_foot pd_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, about 60 uV at 50 nA
 
 * loop line
 xmr xr vgl rail vdda sg13_lv_pmos w=0.5u l=1u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 50 nA, five times xmd
@@ -29,7 +30,7 @@ xmdc vgl vgl xd vdda sg13_lv_pmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=
 
 * ota
 xmt tail vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=24 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 15 nA
-xmp1 mirror vref tail tail sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1 mirror vref_gate tail tail sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 gain_gate sense tail tail sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1 mirror mirror gain_source vss sg13_lv_nmos w=0.5u l=2u m=6 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the length of xmg, which keeps xmn2 out of triode at the fast corner
 xmn2 gain_gate mirror gain_source vss sg13_lv_nmos w=0.5u l=2u m=6 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -53,25 +54,37 @@ xrs8 s8 vss vss rhigh w=0.5u l=247u
 
 * vbp and vbn lines
 xmb vbp vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=40 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbn vbn vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmls line_rail pd rail vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the feed of xmbn and xmwp, which would leak from the parked rail into nodes held at vss
+xmbn vbn vbp line_rail vdda sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb vbn vbn vss vss sg13_hv_nmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ thick-oxide unit, a thin one leaks more than I_u at 70 C
 
 * start-up
+xmsv vref_gate pd_n vref vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ opens in power-down and lets the xmp1 gate follow the parked tail, because held at vref it tunnels from the tail
 xmsw sense_ref pd_n vref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms start rtop sense_ref sense_ref sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ on while rtop is well below vref, so the release follows the current in the resistor
-xmsn start gain_source vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate area, because the gain source floats up in power-down and this gate tunnels to start
+xmsn start gain_source start_foot vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmkd kick start kick_low vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stacked, so the off leakage at 70 C stays below xmk
-xmkd2 kick_low start vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkd2 kick_low start start_foot vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsf start_foot pd_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk kick vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ draws nothing once kick is high
 xmj gain_gate kick sense_ref vdda sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ fed from vref, so the gain gate is never driven above 0.4 V. The n-well sits on vdda because the gain gate floats up in power-down and would forward-bias the drain
 
-* power-down clamps, thick oxide because they sit on vdda
+* wake pull-down
+* xmw pulls the gain gate from vdda down to vref at wake and lets go once the vbp line carries current. the kick cannot do it, because the parked gain source releases start at once
+xmw gain_gate wake_gate sense_ref vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, its gate sits at vss through the whole power-down
+xmwp wake_gate vbp line_rail vdda sg13_lv_pmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA, draws nothing once wake_gate is high
+
+* power-down parking
+* internal nodes are parked at vdda and thick footers open every path to vss, which leaves no voltage across thin gates. vbn and wake_gate are held at vss
 xmcl vgl pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcb vbp pd_n vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the vbp line within 1 us
 xmck kick pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcg gain_gate pd gain_source vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmcw wake_gate pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmcs gain_gate pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ charges the gain gate and xcc at entry, leakage alone took milliseconds
+xmcr rtop pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcn vbn pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmct start pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmct start pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parked high, because with start at vss the xmsn gate tunnels from the parked gain source
 
 * wiring, estimated
 cwl vgl vss 5f
