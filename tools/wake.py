@@ -92,7 +92,7 @@ def main():
     figures = wake(setup, chosen.code)
     print(f"code = {chosen.code}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"retries = {fit.retries + setup.retries}")
     print(f"cpu_s = {fit.cpu + setup.cpu:.1f}")
     if not figures["c1_first"]:
