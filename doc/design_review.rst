@@ -91,15 +91,15 @@ Cases from the second review
    * - D1
      - en falls in run, the sequencer enters stop at a rise of osc, and en rises again before osc falls. When osc falls the state passes through off, and pd could pulse for a few gate delays, too short to reset the bias lines and the capacitors. A short low on en during count gives the same short pd pulse.
      - serious
-     - STATUS_D1
-     - COVER_D1
+     - Stop case handled. pd is the NOR of (en and rst_n), ready and the gate hold, so when en is high again as osc falls the state passes through off with pd held low, and the core keeps running (0 ns of pd in the RTL, gate-level and transistor runs of the sequencer). Count case still open: a short low on en during count gives a pd pulse as short as the low, and no minimum power-down time is enforced.
+     - tests/test_seq.py (en raised during stop, en falling during count). The count case is listed in signoff/pending (pd_min_width).
    * - D2
      - In power-down the starved nodes of the detectors float. When pd falls the latch and the output hold are released at once while the bias needs tens of microseconds, so both detector outputs may read low, q and qb both go high, osc rises with no C1 ramp, and the false edge counts as one of the four.
      - serious
-     - STATUS_D2
-     - COVER_D2
+     - Partly fixed. In power-down each detector presets its starved node high and its first-stage output low, and after pd falls the starved node is held high by the leakage of its preset device until the bias is up, so out_n stays high. The latch is still released when pd falls, not when the bias is up.
+     - xdet_delay bench (false_low above 0.99 at three corners), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The latch release is listed in signoff/pending (latch_release).
    * - D3
      - Supply sensitivity, drift and duty cycle must be met on the extracted core, but no subcircuit holds just the drawn blocks (steer, capbank, both detectors, latch), so the wiring between them is never extracted or simulated.
      - serious
-     - STATUS_D3
-     - COVER_D3
+     - Not built yet. The drawn core, its own subcircuit, layout and analog configuration are part of the layout work.
+     - not covered yet, listed in signoff/pending (layout, extracted_core)

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -84,7 +85,7 @@ def best_code(points):
 
 def fit_code(setup, vdd=None, temp=None, log=print):
     """Trim code nearest to 32.768 kHz: two runs fit the period against 1/I(code), a third checks the chosen code."""
-    runs = [run_core(setup, code, vdd, temp) for code in FIT_CODES]
+    runs = parallel(setup, [dict(code=code, vdd=vdd, temp=temp) for code in FIT_CODES])
     for point in runs:
         log(f"fit code {point.code}: {point.freq / 1e3:.4f} kHz")
     code = best_code(runs)
@@ -104,6 +105,13 @@ def fit_code(setup, vdd=None, temp=None, log=print):
             break
         code = better
     return min(checks, key=lambda point: abs(point.error_pct)), runs
+
+
+def parallel(setup, points, workers=3):
+    """run_core at each point, a few ngspice runs at a time, in the order given."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(run_core, setup, **point) for point in points]
+    return [future.result() for future in futures]
 
 
 def finite(value, what):

@@ -27,7 +27,7 @@ def main():
         print(f"frequency {point.freq / 1e3:.4f} kHz ({point.error_pct:+.3f} % from 32.768 kHz)")
         print(f"duty cycle {100 * point.duty:.2f} %")
         print(f"supply current {1e9 * point.current:.2f} nA ({1e6 * point.current * point.vdd:.4f} uW)")
-        print(f"cpu {setup.cpu:.1f} s, deck and log in {folder}")
+        print(f"cpu {sim.cpu_seconds():.1f} s, deck and log in {folder}")
         return
 
     fit = sim.from_corner(args.corner, folder / "fit", 1.2, 27.0)
@@ -43,7 +43,7 @@ def main():
     print(f"first ramp on {'c1' if figures['c1_first'] else 'c2 or none (fault)'}")
     print(f"periods after ready within {figures['settle_pct']:.3f} % of steady state, {figures['clk_periods']} clean")
     print(f"clk_out frequency error {figures['clk_error_pct']:+.3f} %")
-    print(f"cpu {fit.cpu + setup.cpu:.1f} s, decks and logs in {folder}")
+    print(f"cpu {sim.cpu_seconds():.1f} s, decks and logs in {folder}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import resource
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -31,7 +32,6 @@ class Setup:
     vdd: float
     temp: float
     params: dict = field(default_factory=dict)
-    cpu: float = 0.0
     retries: int = 0
 
 
@@ -74,6 +74,12 @@ def _models_only(header):
     return "\n".join(line for line in header.splitlines() if not re.match(r"(?i)\s*\.(temp\b|param\s+vdd\s*=)", line)) + "\n"
 
 
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
 def spiceinit(folder):
     """A start-up file with the kit's OSDI models, for runs that signoff did not start."""
     if "SPICE_USERINIT_DIR" in os.environ and "SIGNOFF_DIR" in os.environ:
@@ -114,16 +120,11 @@ def _run(setup, name, body, vectors, vdd, temp, includes, minutes, options):
              f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(line for line in lines if line) + "\n")
     environment = os.environ | spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
-    started = time.process_time()
-    before = os.times()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
-    after = os.times()
-    setup.cpu += (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    setup.cpu += time.process_time() - started
     log.write_text(done.stdout + done.stderr)
     found = ERRORS.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:

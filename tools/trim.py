@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import sim  # noqa: E402
-from tools.core import fit_code, run_core  # noqa: E402
+from tools.core import fit_code, parallel  # noqa: E402
 from tools.waveform import worst_change_pct  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)
@@ -14,9 +14,10 @@ TEMPERATURES = (0.0, 70.0)
 def main():
     setup = sim.from_signoff()
     chosen, _ = fit_code(setup)
-    supply = [run_core(setup, chosen.code, vdd=vdd) for vdd in SUPPLIES]
-    thermal = [run_core(setup, chosen.code, temp=temp) for temp in TEMPERATURES]
-    ends = [run_core(setup, code) for code in (0, 127)]
+    points = [dict(code=chosen.code, vdd=vdd) for vdd in SUPPLIES] + [dict(code=chosen.code, temp=temp) for temp in TEMPERATURES]
+    points += [dict(code=code) for code in (0, 127)]
+    runs = parallel(setup, points)
+    supply, thermal, ends = runs[0:2], runs[2:4], runs[4:6]
 
     for point in supply + thermal + ends:
         print(f"# code {point.code}, {point.vdd:g} V, {point.temp:g} C: {point.freq / 1e3:.4f} kHz, duty {100 * point.duty:.2f} %")
@@ -31,7 +32,7 @@ def main():
     print(f"freq_code0_khz = {ends[0].freq / 1e3:.4f}")
     print(f"freq_code127_khz = {ends[1].freq / 1e3:.4f}")
     print(f"retries = {setup.retries}")
-    print(f"cpu_s = {setup.cpu:.1f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -94,7 +94,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"retries = {fit.retries + setup.retries}")
-    print(f"cpu_s = {fit.cpu + setup.cpu:.1f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     if not figures["c1_first"]:
         print("error: the first ramp after power-down was not on c1, or osc rose before c1 crossed vref")
         sys.exit(1)

@@ -74,7 +74,22 @@ Other targets:
 
 ## Verification
 
-BENCH_TABLE
+Every figure comes from a transistor-level ngspice run of the schematic with junction areas and estimated wire loads. No layout is drawn yet, so nothing is extracted. The benches feed vref through its 100 kOhm source, drive the pins through 1 kOhm with 2 ns edges, and load each output with the next stage (a kit inverter). signoff runs each bench at the three corners of signoff/cedtick.limits.toml (tt at 1.2 V and 27 C, ss with wcs resistors and capacitors at 1.08 V and 0 C, ff with bcs at 1.32 V and 70 C), and at the conditions that a row names.
+
+| bench | kind | what it runs | rows |
+|---|---|---|---|
+| trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, then runs 1.08 V, 1.32 V, 0 C and 70 C at that code, and codes 0 and 127 | freq_trimmed, supply_sensitivity, temp_drift, run_power |
+| wake | command, tools/wake.py | fits the code as trim does, then wakes the whole macro (core and synthesised sequencer at transistor level) from power-down at the corner's own supply and temperature for 520 us | wake_ready, wake_settle, function_typical, function_corners |
+| osc | deck, bench/osc.sp | core alone from a settled state at code 56, four periods, 30 mismatch samples with fixed seeds | duty_cycle |
+| pd | deck, bench/pd.sp | whole macro with en low, vdda and vddd currents averaged over 20 us of a transient | pd_current, sequencer_leakage |
+| loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
+| startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down | bias_startup |
+| logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
+| xdet_delay | deck, bench/xdet_delay.sp | one detector at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high while the bias comes up | no row, characterisation |
+
+The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, and the SPICE converter of the sequencer netlist.
+
+One planted fault is in place: tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. The other planted faults, the model, the layout, the flow and the datasheet are listed in signoff/pending.
 
 ## Budget
 
