@@ -36,5 +36,6 @@ let margin = 180 + 180/pi*cph(loop)
 meas ac ugf_hz when gain_db=0
 meas ac pm_deg find margin when gain_db=0
 meas ac dc_gain_db find gain_db at=10
+rusage all
 .endc
 .end

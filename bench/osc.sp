@@ -44,5 +44,6 @@ let duty_pct = 100*high/supply_v
 let freq_khz = 2e-3/(rise4-rise2)
 let current_na = -1e9*supply
 print duty_pct freq_khz current_na
+rusage all
 .endc
 .end

@@ -74,5 +74,6 @@ let iunit_p = i(vdetp)*1e9/60
 meas tran iunit_vbp_na avg iunit_p from=790u to=799u
 let ipd = -(i(vbias_supply) + i(vdac_supply))*1e9
 meas tran ipd_na avg ipd from=380u to=400u
+rusage all
 .endc
 .end

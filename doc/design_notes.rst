@@ -15,6 +15,12 @@ Metastable latch from the operating point
 Timestep too small at each crossing
    Every core run stopped with a timestep of 6e-20 s at the regenerative edge of a detector (reported at vref). A 2 ns step limit avoided it at five times the run time. The cause was the default charge tolerance of 10 fC, which is larger than the charge on most nodes of a circuit biased at nanoamperes. All runs now set chgtol=1e-17, together with rshunt=1e12, and need no step limit.
 
+Timestep too small at the slow corner
+   With chgtol alone, runs at ss and 0 C still stopped at a crossing. The absolute current tolerance of 1 pA was the next coarse setting, against bias units of 0.6 nA, and abstol=1e-14 cleared it without a longer run. A command bench that still meets a timestep too small runs that deck once more with trtol=1 and counts it in its retries figure.
+
+Trim bench past its time-out
+   In the first CI run the trim bench at the fast corner had not finished after 20 minutes, because its nine core runs ran one after another on a loaded machine. The independent runs now go three at a time and the time-out is 45 minutes.
+
 Thin-oxide NMOS leakage at the fast corner
    A thin-oxide NMOS leaks 1 to 4 nA at zero gate voltage at ff and 70 C, whatever its length (most near l=0.5u). Every device that stays powered in power-down (latch, pd inverters, clamps) and the reset switches on c1 and c2 are thick oxide, and the NMOS bias unit on vbn is an sg13_hv_nmos.
 
@@ -43,7 +49,13 @@ Overshoot and slow settling
    The Miller capacitor from the gain gate to its source charged through the 9.6 MOhm source resistor, and injection from the rail lifted the gain source to 0.78 V. The capacitor now goes to vss at 0.5 pF and the replica current is doubled.
 
 Power-down leakage of the bias chain
-   With pd high, the gain and replica stacks leaked from the clamped lines into the grounded source resistor (42 nA at the fast corner), the idac units drew n-well junction current from wells on vdda, and thin-oxide gates on pd and trim tunnelled about 1 nA per um of width. A thick switch opens the source resistor in power-down, vcas parks at vdda behind thick cascodes, and the pd and trim inverters are thick oxide. vi_bias still leaks about 3 nA at ff and 70 C (see signoff/pending).
+   With pd high, the gain and replica stacks leaked from the clamped lines into the grounded source resistor (42 nA at the fast corner), the idac units drew n-well junction current from wells on vdda, and thin-oxide gates on pd and trim tunnelled about 1 nA per um of width. A thick switch opens the source resistor in power-down, vcas parks at vdda behind thick cascodes, and the pd and trim inverters are thick oxide. vi_bias still leaked 2.95 nA at ff and 70 C.
+
+Parking the bias loop low
+   Parking the gain gate at vss drew 17 nA, and at vref 4.3 nA, because thin NMOS stacks under it conducted from the clamped lines and the cascode gates tunnelled through their drain overlap. In power-down every inner node of vi_bias now sits at vdda, and thick footers that open in power-down break each path to vss (under the reference resistor, the start-up stack and the vbn feed). vi_bias leaks 0.38 nA at ff and 70 C.
+
+Slow wake with the loop parked high
+   With the loop parked at vdda the start-up never fired and the OTA had to slew the gain gate down with its 15 nA tail. A thick PMOS pulls the gain gate down to vref at wake and lets go once current flows on vbp. The gain gate and the compensation capacitor are also clamped on entry to power-down, because charging them by leakage alone took milliseconds.
 
 Leakage figures from short transients
    Floating nodes in power-down charge at a few mV per microsecond, so a current averaged over a short window includes charging current. The power-down benches average after 20 us.

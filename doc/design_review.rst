@@ -54,7 +54,7 @@ Architecture
      - Binary trim searches, 30 whole-macro mismatch runs and faults on long rows added up to about 205 CPU minutes.
      - serious
      - Trim searches fit the period against 1/I(code) from two runs and check with a third. The mismatch run uses the core alone. Faults go on short rows.
-     - every bench prints cpu_s. The CI wall time is in the README.
+     - the trim and wake benches print cpu_s, and the decks write the ngspice timing to their logs. The CI wall time is in the README.
    * - R9
      - A starved inverter driving the latch with 360 ns edges costs about 1.4 pJ an edge, which takes the running power to 0.44 uW and beyond.
      - serious

@@ -1,0 +1,48 @@
+"""Markdown table of the spec rows of one signoff run: python3 tools/results_table.py build/signoff/cedtick/spec/values.csv"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) or "none"
+
+
+def main(path):
+    rows = tomllib.loads((ROOT / "signoff/cedtick.limits.toml").read_text())["spec"]
+    found = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            corner = record["where"].split()[0]
+            found.setdefault((record["row"], corner), []).append(record)
+    print("| row | limit | unit | tt | slow | fast | from |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows:
+        cells, sources = [], set()
+        for corner in CORNERS:
+            records = found.get((row["name"], corner), [])
+            if row.get("samples") and records:
+                values = [float(record["value"]) for record in records]
+                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
+            elif records:
+                cells.append(" / ".join(f"{float(record['value']):.4g}" for record in records))
+            else:
+                # a row with samples and no corners runs at the typical corner alone
+                only = row.get("corners") or (["tt"] if row.get("samples") else None)
+                cells.append("not run" if only and corner not in only else "no value")
+            sources.update(record["netlist"] for record in records)
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {', '.join(sorted(sources)) or '-'} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
