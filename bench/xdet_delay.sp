@@ -39,7 +39,7 @@ xmhp rst0 hold vdda vdda sg13_lv_pmos w=0.3u l=0.2u as=0.1p ad=0.1p ps=1.28u pd=
 xmhn nl hold 0 0 sg13_lv_nmos w=0.6u l=0.2u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 rrst rst0 rst 1k
 * same reset switch as in steer
-xmrst inp rst 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrst inp rst 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwout out_n 0 3f
 
 xdut vdet 0 inp vref vbp vbn pd out_n xdet

@@ -1,4 +1,3 @@
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -113,8 +112,3 @@ def parallel(setup, points, workers=3):
         futures = [pool.submit(run_core, setup, **point) for point in points]
     return [future.result() for future in futures]
 
-
-def finite(value, what):
-    if not math.isfinite(value):
-        raise WaveformError(f"{what} is not finite")
-    return value

@@ -129,7 +129,7 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | one detector, averaged over a 15 us ramp at code 64 | 25 nA | 18.5 nA | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | whole core at the trimmed code 58 | 265 nA | 238.5 nA | trim bench, tt, CI |
 | running power | 0.32 uW (0.6 uW limit) | 0.286 uW | trim bench, tt, CI |
-| detector delay at code 64 slope (29.7 mV/us) | 1.2 us with logic and reset | 0.974 us (1.160 us at code 0, 0.870 us at code 127) | xdet_delay bench, tt |
+| detector delay at code 64 slope (29.7 mV/us) | 1.2 us with logic and reset | 0.973 us (1.159 us at code 0, 0.869 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | C1 = C2 | about 3.3 pF | 3.31 pF of cap_cmim plus 25 fF of estimated wiring | cells/capbank.spice |
 | trimmed code, tt / slow / fast | 56 +/- 3, near 120, near 8 | 58 / 118 / 7 | trim bench, CI |
 | power-down current, fast, 70 C, 1.32 V | 2 nA (5 nA limit) | 2.78 nA | pd bench, CI |
