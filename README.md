@@ -19,7 +19,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 ## Results
 
-Every figure below comes from one CI run of a fresh clone (`bash .ci/run`, empty HOME, 2026-12-20 00:32 to 00:50 UTC), whose `signoff run signoff/cedtick.toml` ended SIGNOFF OPEN: every measured binding row is met, and what is not built yet is listed in signoff/pending. All figures are from the schematic with estimated wire loads (signoff reports the loop and logic rows as "configured"). No layout exists yet, so nothing is extracted. The table was written by `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv` from that run. Rows limited to tt by the specification read "not run" at the other corners, and "no value" marks a bench that is not built.
+Every figure below comes from one CI run of a fresh clone (`bash .ci/run`, empty HOME, 2026-12-20 00:54 to 01:12 UTC), whose `signoff run signoff/cedtick.toml` ended SIGNOFF OPEN: every measured binding row is met, and what is not built yet is listed in signoff/pending. All figures are from the schematic with estimated wire loads (signoff reports the loop and logic rows as "configured"). No layout exists yet, so nothing is extracted. The table was written by `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv` from that run. Rows limited to tt by the specification read "not run" at the other corners, and "no value" marks a bench that is not built.
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
@@ -139,4 +139,4 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | OTA tail headroom, slow | 100 mV | 338 mV | same run |
 | idac unit and cascode, slow, iout at its peak of 0.54 V | 100 mV | 117 mV and 424 mV | same run |
 
-CPU time of the command benches in the CI run (they print cpu_s): trim 774 s, 722 s and 1063 s, wake 769 s, 720 s and 889 s at tt, slow and fast. A run of the osc deck (150 us of the core) takes about 75 s and a pd run 12 to 28 s. The whole CI run took 1039 s of wall time on 8 cores, under the 30 minutes aimed at. Over budget at typical: the vi_bias supply (102 nA against 90 nA, from the doubled replica that speeds the wake) and the bias settling at the slow corner, which meets its row but not the 40 us design target.
+CPU time of the command benches in the CI run (they print cpu_s): trim 892 s, 827 s and 1177 s, wake 812 s, 754 s and 929 s at tt, slow and fast. A run of the osc deck (150 us of the core) takes about 75 s and a pd run 12 to 28 s. The whole CI run took 1077 s of wall time on 8 cores, under the 30 minutes aimed at. Over budget at typical: the vi_bias supply (102 nA against 90 nA, from the doubled replica that speeds the wake) and the bias settling at the slow corner, which meets its row but not the 40 us design target.
