@@ -8,12 +8,11 @@ vreference vref_source 0 {vref}
 rreference vref_source vref {rvref}
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-xloop vdda 0 vref pd vbp vbn rtop sense vi_bias_loop
+xloop vdda 0 vref pd vbp rdy rtop sense vi_bias_loop
 
-* dac and detector units on the bias lines
+* dac and detector units on the bias line
 xdacp dac_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=282 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdacp dac_p 0 0.5
-xdetn vdda vbn 0 0 sg13_hv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * injection
 vprobe rtop sense dc 0 ac 0

@@ -29,7 +29,7 @@ xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 
 * the latch starts parked so that the operating point is not metastable, and the first period, which starts from that point, is not measured
-.ic v(xcore.xlatch.q0)=0 v(xcore.xlatch.qi)={vdd}
+.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd}
 .save v(osc) i(vdda) v(vdda)
 .tran 20n 150u
 .control

@@ -21,7 +21,7 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
-xbias vdda_bias 0 vref pd vbp vbn vi_bias
+xbias vdda_bias 0 vref pd vbp rdy vi_bias
 xdac vdda_dac 0 vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd iout idac
 
 * steering switch into a held ramp node
@@ -29,13 +29,11 @@ xswitch iout switch_gate ramp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p p
 rswitch switch_gate 0 1k
 vramp ramp 0 0.2
 
-* detector units on the bias lines
+* detector units on the bias line
 xdetp detector_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=60 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdetp detector_p 0 0.4
-xdetn vdetn vbn 0 0 sg13_hv_nmos w=0.5u l=2u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-vdetn vdda vdetn 0
 
-.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetn) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
+.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
 
 .control
 tran 20n 800u
@@ -68,8 +66,6 @@ let ibias = -i(vbias_supply)*1e9
 meas tran ibias_na avg ibias from=790u to=799u
 let iout_n = iout*1e9
 meas tran iout_na avg iout_n from=790u to=799u
-let iunit_n = i(vdetn)*1e9/20
-meas tran iunit_vbn_na avg iunit_n from=790u to=799u
 let iunit_p = i(vdetp)*1e9/60
 meas tran iunit_vbp_na avg iunit_p from=790u to=799u
 let ipd = -(i(vbias_supply) + i(vdac_supply))*1e9

@@ -16,11 +16,11 @@ rr vr0 vref {rvref}
 cwref vref 0 20f
 
 * bias lines, released with pd
-* The bias current steps up a decade every 4 us, so vbp and vbn move roughly linearly over 20 us.
+* The bias current steps up a decade every 4 us, so vbp moves roughly linearly over 20 us, and rdy rises after it.
 ibp vbp 0 pwl(0 0 1u 0 1.001u 1p 5u 10p 9u 100p 13u 1n 17u 4n 21u 10n)
 xmbp vbp vbp vdda vdda sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-ibn vdda vbn pwl(0 0 1u 0 1.001u 1p 5u 10p 9u 100p 13u 1n 17u 4n 21u 10n)
-xmbn vbn vbn 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+vrdy rdy0 0 pwl(0 0 24u 0 24.002u {vdd})
+rrdy rdy0 rdy 1k
 
 vpd pd0 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pd0 pd 1k
@@ -42,10 +42,10 @@ rrst rst0 rst 1k
 xmrst inp rst 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwout out_n 0 3f
 
-xdut vdet 0 inp vref vbp vbn pd out_n xdet
+xdut vdet 0 inp vref vbp pd rdy out_n xdet
 
 * other detector on vref, its capacitor held in reset
-xidle vdda 0 held vref vbp vbn pd idle_n xdet
+xidle vdda 0 held vref vbp pd rdy idle_n xdet
 xcheld held 0 cap_cmim w=46.9u l=46.9u
 xmheld held vdda 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

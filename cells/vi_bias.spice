@@ -1,8 +1,8 @@
-.subckt vi_bias vdda vss vref pd vbp vbn
-xloop vdda vss vref pd vbp vbn rtop rtop vi_bias_loop
+.subckt vi_bias vdda vss vref pd vbp rdy
+xloop vdda vss vref pd vbp rdy rtop rtop vi_bias_loop
 .ends
 
-.subckt vi_bias_loop vdda vss vref pd vbp vbn rtop sense
+.subckt vi_bias_loop vdda vss vref pd vbp rdy rtop sense
 
 * header and pd_n
 xmh rail pd vdda vdda sg13_hv_pmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide for about 50 uV at 110 nA, the same drop as the idac header
@@ -52,11 +52,9 @@ xrs6 s6 s7 vss rhigh w=0.5u l=247u
 xrs7 s7 s8 vss rhigh w=0.5u l=247u
 xrs8 s8 vss vss rhigh w=0.5u l=247u
 
-* vbp and vbn lines
+* vbp line
 xmb vbp vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=40 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmls line_rail pd rail vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the feed of xmbn and xmwp, which would leak from the parked rail into nodes held at vss
-xmbn vbn vbp line_rail vdda sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnb vbn vbn vss vss sg13_hv_nmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ thick-oxide unit, a thin one leaks more than I_u at 70 C
+xmls line_rail pd rail vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the feed of xmwp, which would leak from the parked rail into a node held at vss
 
 * start-up
 xmsv vref_gate pd_n vref vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ opens in power-down and lets the xmp1 gate follow the parked tail, because held at vref it tunnels from the tail
@@ -75,7 +73,7 @@ xmw gain_gate wake_gate sense_ref vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.6
 xmwp wake_gate vbp line_rail vdda sg13_lv_pmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA, draws nothing once wake_gate is high
 
 * power-down parking
-* internal nodes are parked at vdda and thick footers open every path to vss, which leaves no voltage across thin gates. vbn and wake_gate are held at vss
+* internal nodes are parked at vdda and thick footers open every path to vss, which leaves no voltage across thin gates. wake_gate is held at vss
 xmcl vgl pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcb vbp pd_n vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the vbp line within 1 us
 xmck kick pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -83,8 +81,11 @@ xmcg gain_gate pd gain_source vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102
 xmcw wake_gate pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcs gain_gate pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ charges the gain gate and xcc at entry, leakage alone took milliseconds
 xmcr rtop pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmcn vbn pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmct start pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parked high, because with start at vss the xmsn gate tunnels from the parked gain source
+
+* ready, provisional inverter of pd
+xmyn rdy pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmyp rdy pd vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wiring, estimated
 cwl vgl vss 5f

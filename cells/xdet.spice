@@ -1,8 +1,17 @@
-.subckt xdet vdda vss inp vref vbp vbn pd out_n
-* header and pd_n
+.subckt xdet vdda vss inp vref vbp pd rdy out_n
+* header
 xmh vddh pd vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well under 1 mV drop at the 50 nA peak
-xmpi pdn pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ l=0.5u for low leakage while pd is high
-xmni pdn pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ narrow, its gate leaks about 1 nA/um at ff 70 C while pd is high
+
+* run = rdy and not pd, hold = not run
+* thick oxide, these gates sit at vdda through the whole power-down
+xmri rdy_n rdy vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnri rdy_n rdy vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr1 run_p pd vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice wide for the stack of two
+xmr2 run rdy_n run_p vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnr1 run pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnr2 run rdy_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhi hold run vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnhi hold run vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * input pair
 * Bulks go to vddh. With the bulks on tail, the well swing kicked vref by over 10 mV at each reset.
@@ -21,18 +30,18 @@ xmn20 n1 d1 m20 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmn21 m20 d1 m21 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn22 m21 d1 m22 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn23 m22 d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn3 n1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ holds n1 low in power-down
+xmn3 n1 hold vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ holds n1 low until run
 
 * starved inverter
-* Every starving source is a pmos on vbp and vbn stays unused, because an nmos unit on vbn leaks
-* more than I_u at ff 70 C and would neither mirror nor switch off there.
+* Every starving source is a pmos on vbp, because an nmos unit leaks more than I_u at ff 70 C
+* and would neither mirror nor switch off there.
 * The starving source sits on vdda, not vddh, so that the x2 preset has no path back into vddh in power-down.
 xmps p1 vbp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about 26 nA, lifts x2 within 100 ns after the reset
 xmpw x2 n1 p1 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnc x2 tail s2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode on the tail node, which sits near vref + vsg whatever vdda is
 xmnw s2 n1 s3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trip is its vgs at the starving current, under 0.5 V at ss 0 C
-xmns s3 pdn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third device in the stack, cuts the preset current in power-down
-xmpx x2 pdn vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ presets x2, then its off leakage outweighs xmnw while vbp is still at vdda
+xmns s3 run vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third device in the stack, cuts the preset current until run
+xmpx x2 run vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds x2 high until run
 
 * regeneration into n1
 xmpg p5 vbp vddh vddh sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units, must stay below the tail so n1 can recover
@@ -43,11 +52,11 @@ xmp8 p3 vbp vddh vddh sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16
 xmp3 a x2 p3 vddh sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn4 a x2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* output nand with pd_n
+* output nand with run
 xmp6 out_n a vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up bounds the crowbar while a rises, still a 5 ns edge into the latch
-xmp7 out_n pdn vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmp7 out_n run vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmn6 out_n a n6 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmn7 n6 pdn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmn7 n6 run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * wiring, estimated
 cwn1 n1 vss 2f

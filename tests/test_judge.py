@@ -28,7 +28,7 @@ def macro_table(first="c1", ready_rise=4, period=PERIOD):
     gate = time >= ready_at + period / 2
     clk = np.where(gate, osc, 0.0)
     return {"time": time, "v(en)": en, "v(ready)": ready, "v(xmacro.pd)": pd, "v(xmacro.osc)": osc,
-            "v(xmacro.xcore.c1)": c1, "v(xmacro.xcore.c2)": c2, "v(clk_out)": clk}
+            "v(xmacro.xcore.xtiming.c1)": c1, "v(xmacro.xcore.xtiming.c2)": c2, "v(clk_out)": clk}
 
 
 def test_judge_plain_wake():

@@ -28,13 +28,13 @@ ren ens en 1k
 xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready clk_out cedtick
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
-.save v(clk_out) v(ready) v(xmacro.osc) v(xmacro.pd) v(xmacro.xcore.c1) v(xmacro.xcore.c2) v(en)
+.save v(clk_out) v(ready) v(xmacro.osc) v(xmacro.pd) v(xmacro.xcore.xtiming.c1) v(xmacro.xcore.xtiming.c2) v(en)
 .tran 20n {stop:.6g} 0 50n
 """
 
 
 def wake(setup, code, name="wake"):
-    vectors = ["v(clk_out)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacro.xcore.c1)", "v(xmacro.xcore.c2)", "v(en)"]
+    vectors = ["v(clk_out)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacro.xcore.xtiming.c1)", "v(xmacro.xcore.xtiming.c2)", "v(en)"]
     if not sim.SEQUENCER.is_file():
         raise sim.SimulationError(f"{sim.SEQUENCER} is missing: run make seq first")
     includes = [sim.ROOT / "cells/cedtick_core.spice", sim.ROOT / "cells/cedtick.spice", sim.SEQUENCER, sim.stdcells()]
@@ -54,8 +54,8 @@ def judge(table, vdd, vref):
     if len(pd_fall) < 1:
         raise WaveformError("pd never fell")
     after = time > pd_fall[0]
-    c1 = crossings(time[after], table["v(xmacro.xcore.c1)"][after], vref)
-    c2 = crossings(time[after], table["v(xmacro.xcore.c2)"][after], vref)
+    c1 = crossings(time[after], table["v(xmacro.xcore.xtiming.c1)"][after], vref)
+    c2 = crossings(time[after], table["v(xmacro.xcore.xtiming.c2)"][after], vref)
     osc_rise = crossings(time, table["v(xmacro.osc)"], half)
     first_c1 = c1[0] if len(c1) else np.inf
     first_c2 = c2[0] if len(c2) else np.inf
