@@ -28,7 +28,9 @@ def macro_table(first="c1", ready_rise=4, period=PERIOD):
     gate = time >= ready_at + period / 2
     clk = np.where(gate, osc, 0.0)
     return {"time": time, "v(en)": en, "v(ready)": ready, "v(xmacro.pd)": pd, "v(xmacro.osc)": osc,
-            "v(xmacro.xcore.xtiming.c1)": c1, "v(xmacro.xcore.xtiming.c2)": c2, "v(clk_out)": clk}
+            "v(xmacro.xcore.xtiming.c1)": c1, "v(xmacro.xcore.xtiming.c2)": c2, "v(clk_out)": clk,
+            "v(vref)": np.where((time > pd_fall) & (time < pd_fall + 1e-6), 0.45, 0.4),
+            "i(vrefs)": np.where((time > pd_fall) & (time < pd_fall + 1e-6), 0.5e-6, 0.0) + np.where(time > ready_at, 2e-9, 0.0)}
 
 
 def test_judge_plain_wake():
@@ -38,6 +40,9 @@ def test_judge_plain_wake():
     assert figures["clk_error_pct"] == pytest.approx(0.0, abs=0.05)
     assert figures["settle_pct"] < 0.2
     assert figures["clk_periods"] >= 8
+    assert figures["vref_wake_pc"] == pytest.approx(0.5, rel=0.05)
+    assert figures["vref_kick_mv"] == pytest.approx(50, rel=1e-6)
+    assert figures["vref_run_na"] == pytest.approx(2, rel=1e-3)
 
 
 def test_judge_flags_c2_first():

@@ -28,13 +28,14 @@ ren ens en 1k
 xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready clk_out cedtick
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
-.save v(clk_out) v(ready) v(xmacro.osc) v(xmacro.pd) v(xmacro.xcore.xtiming.c1) v(xmacro.xcore.xtiming.c2) v(en)
+.save v(clk_out) v(ready) v(xmacro.osc) v(xmacro.pd) v(xmacro.xcore.xtiming.c1) v(xmacro.xcore.xtiming.c2) v(en) v(vref) i(vrefs)
 .tran 20n {stop:.6g} 0 50n
 """
 
 
 def wake(setup, code, name="wake"):
-    vectors = ["v(clk_out)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacro.xcore.xtiming.c1)", "v(xmacro.xcore.xtiming.c2)", "v(en)"]
+    vectors = ["v(clk_out)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacro.xcore.xtiming.c1)", "v(xmacro.xcore.xtiming.c2)", "v(en)",
+               "v(vref)", "i(vrefs)"]
     if not sim.SEQUENCER.is_file():
         raise sim.SimulationError(f"{sim.SEQUENCER} is missing: run make seq first")
     includes = [sim.ROOT / "cells/cedtick_core.spice", sim.ROOT / "cells/cedtick.spice", sim.SEQUENCER, sim.stdcells()]
@@ -74,6 +75,12 @@ def judge(table, vdd, vref):
         high = falls[(falls > begin) & (falls < end)]
         if len(high) == 1 and abs((end - begin) / steady - 1.0) * 100.0 <= CLEAN_PCT and 0.4 <= (high[0] - begin) / (end - begin) <= 0.6:
             clean += 1
+    # vref pin: current that the macro returns into the reference source, which i(vrefs) counts positive
+    returned = table["i(vrefs)"]
+    wake_end = osc_rise[0] if len(osc_rise) else time[-1]
+    during = (time >= pd_fall[0]) & (time <= wake_end)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (returned[1:] + returned[:-1]) * np.diff(time))))
+    steady_window = (time >= rises[-4]) & (time <= rises[-1])
     return {
         "ready_us": (ready[0] - enable[0]) * 1e6,
         "settle_pct": settle,
@@ -82,6 +89,9 @@ def judge(table, vdd, vref):
         "c1_first": int(c1_first),
         "first_osc_us": (osc_rise[0] - enable[0]) * 1e6 if len(osc_rise) else float("nan"),
         "first_clk_us": (rises[0] - enable[0]) * 1e6,
+        "vref_run_na": 1e9 * (charge[steady_window][-1] - charge[steady_window][0]) / (rises[-1] - rises[-4]),
+        "vref_wake_pc": 1e12 * float(np.max(np.abs(charge[during] - charge[during][0]))),
+        "vref_kick_mv": 1e3 * float(np.max(np.abs(table["v(vref)"][during] - vref))),
     }
 
 
