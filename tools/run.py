@@ -18,7 +18,8 @@ def main():
     parser.add_argument("--code", type=int)
     parser.add_argument("--folder", default="build/run")
     args = parser.parse_args()
-    folder = Path(args.folder) / f"{args.what}_{args.corner}"
+    # ngspice runs inside the run folder, so a relative path would be taken twice
+    folder = Path(args.folder).resolve() / f"{args.what}_{args.corner}"
 
     if args.what == "sim":
         setup = sim.from_corner(args.corner, folder, args.vdd, args.temp)
