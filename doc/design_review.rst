@@ -103,3 +103,89 @@ Cases from the second review
      - serious
      - Not built yet. The drawn core, its own subcircuit, layout and analog configuration are part of the layout work.
      - not covered yet, listed in signoff/pending (layout, extracted_core)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - ``make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80`` on a fresh clone stopped with "Could not find include file build/run/sim_tt/cells.spice", because the run folder was relative and ngspice runs inside it. ``make wake`` failed the same way.
+     - serious
+     - The run folder is made absolute before ngspice starts.
+     - .ci/run runs both commands as the README writes them and fails when either fails or prints no figure.
+   * - F2
+     - The pending row on devices drawn with m said that an m group shares one mismatch draw and so understates its spread. The kit divides the threshold and mobility sigma by sqrt(m w l), so an m group has the spread of its mean, and only its width (4 nm) and length (2 nm) draws are shared, which overstates a narrow group.
+     - minor
+     - Reason corrected. Matched devices whose own mismatch sets a figure are drawn as separate instances.
+     - current_mismatch and dac_steps benches (30 samples)
+   * - F3
+     - vi_bias generated vbn (four vbp units into a thick diode, about 2.5 nA) and the core routed it to both detectors, where no device used it.
+     - minor
+     - The vbn line and its ports are removed from vi_bias, xdet and the core.
+     - netlists of vi_bias, xdet and cedtick_core; pd and trim benches
+   * - F4
+     - At wake the start-up and wake devices push charge into vref: 0.15 pC at slow, a 0.54 uA peak, which lifts vref by 54 mV for 12 ns through the 100 kOhm source. The reference of the SoC may serve other blocks.
+     - minor
+     - The current that vref takes in run and in power-down and the charge it receives at wake are printed and stated in the pin table.
+     - wake bench (vref_run_na, vref_wake_pc, vref_kick_mv), pd bench (vref_pd_na)
+   * - F5
+     - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
+     - serious
+     - Crossed corners are run outside CI and recorded, and the charge-current spread over mismatch is a row.
+     - doc/crossed_corners.rst, current_spread row
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - A ready signal taken from the start-up's release rises at once, because the parked gain source releases it within tens of ns of pd falling, while vbp is still at vdda and no unit carries current. The other release node crosses mid-rail at 20 to 25% of the final current.
+     - serious
+     - rdy comes from a current comparison of vbp units against an NMOS copy on the gain gate, set near 80% of the final current and held by a latch that pd clears.
+     - startup bench (rdy_us), wake bench (c1_first, first ramp after rdy)
+   * - V2
+     - Every ratio of the V-to-I chain sat in weak inversion, for about 6% sigma of the charge current at a fixed code (5.1% measured over 16 samples). At slow a part 4.8% low cannot trim within 1% even at code 127, and at fast a part 8.4% high cannot at code 0.
+     - serious
+     - The ratio devices are degenerated and grown, and the typical code is centred.
+     - current_spread row (30 samples)
+   * - V3
+     - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
+     - serious
+     - The units are grown, or the upper bits split into equal segments decoded inside idac.
+     - dac_monotonic row (worst step and non-monotonic count over 30 samples)
+   * - V4
+     - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
+     - serious
+     - Ends of the trim range come from the fit, the osc deck is 95 us long, and the glitch cases run on a short deck of their own beside the wake run.
+     - CPU times of every bench and the CI wall time in the README
+   * - V5
+     - The port table gave cedtick_timing an rdy pin but steer, xdet and srlatch had none, so rdy would reach no device while LVS and the wake bench still passed.
+     - minor
+     - steer, xdet and srlatch each have an rdy pin that gates their own power-down path.
+     - LVS of cedtick_timing, wake bench (c1_first)
+   * - V6
+     - The power-down budget at fast was already missed (2.78 nA against 2 nA), and the revision adds always-on devices.
+     - minor
+     - Budget of 3 nA split by block in the pd bench, and every added always-on device is thick oxide.
+     - pd bench at three corners (block figures)
+   * - V7
+     - With the first ramp held until rdy, ready comes near t_rdy + T/2 + 3T, about 165 us at slow, past the 155 us budget.
+     - minor
+     - Budget raised to 170 us (row limit 200 us), and rdy's time printed.
+     - wake bench (wake_ready), startup bench (rdy_us)
