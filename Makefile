@@ -51,7 +51,14 @@ test: deps seq
 signoff: deps seq
 	signoff run signoff/cedtick.toml
 
-layout model datasheet:
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/layout/pycache $(LAYOUT_PYTHON) layout/cedtick_timing.py build/layout/cedtick_timing.gds
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/cedtick_timing.gds doc/cedtick_timing.png
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

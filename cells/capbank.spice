@@ -17,8 +17,4 @@ xc2e c2 vss cap_cmim w=16.55u l=16.55u
 xc2f c2 vss cap_cmim w=16.55u l=16.55u
 xc2g c2 vss cap_cmim w=16.55u l=16.55u
 xc2h c2 vss cap_cmim w=16.55u l=16.55u
-
-* wiring to the array, estimated
-cw1 c1 vss 25f
-cw2 c2 vss 25f
 .ends

@@ -40,9 +40,4 @@ xmn9 qb qb1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 * osc buffer to the sequencer
 xmp10 osc q1 vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the sequencer clock pins across the macro
 xmn10 osc q1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wiring, estimated
-cwsn set_n vss 3f
-cwcn clr_n vss 3f
-cwo osc vss 10f
 .ends

@@ -14,9 +14,4 @@ xmn5 c1 rdy_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 xmn6 c2 rdy_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpr rdy_n rdy vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmnr rdy_n rdy vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* wiring, estimated
-cwi iout vss 10f
-cwq q vss 4f
-cwqb qb vss 4f
 .ends

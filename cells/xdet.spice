@@ -57,8 +57,4 @@ xmp6 out_n a vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0
 xmp7 out_n run vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmn6 out_n a n6 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn7 n6 run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-
-* wiring, estimated
-cwn1 n1 vss 2f
-cwx2 x2 vss 2f
 .ends
