@@ -8,7 +8,7 @@ SWEEP ?= codes
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all deps seq seq-bench sim wake test signoff layout model datasheet clean
+.PHONY: all deps seq seq-bench sim wake test signoff layout crossed model datasheet clean
 
 all: seq
 
@@ -48,7 +48,8 @@ wake: seq
 test: deps seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps seq
+signoff: deps seq layout
+	signoff run signoff/cedtick_timing.toml
 	signoff run signoff/cedtick.toml
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -57,6 +58,9 @@ layout:
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/layout/pycache $(LAYOUT_PYTHON) layout/cedtick_timing.py build/layout/cedtick_timing.gds
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/cedtick_timing.gds doc/cedtick_timing.png
+
+crossed: deps seq layout
+	$(PYTHON) tools/crossed.py
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
