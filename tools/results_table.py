@@ -1,4 +1,4 @@
-"""Markdown table of the spec rows of one signoff run: python3 tools/results_table.py build/signoff/cedtick/spec/values.csv"""
+"""Markdown table of the spec rows of signoff runs: python3 tools/results_table.py build/signoff/*/spec/values.csv"""
 import csv
 import sys
 import tomllib
@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
+CONFIGS = ("signoff/cedtick.limits.toml", "signoff/cedtick.toml", "signoff/cedtick_timing.toml")
 
 
 def limit(row):
@@ -17,16 +18,25 @@ def limit(row):
     return ", ".join(parts) or "none"
 
 
-def main(path):
-    rows = tomllib.loads((ROOT / "signoff/cedtick.limits.toml").read_text())["spec"]
+def spec_rows():
+    rows = []
+    for path in CONFIGS:
+        rows += [row | {"project": path != CONFIGS[0]} for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
+    return rows
+
+
+def main(paths):
+    if not paths:
+        raise SystemExit("no values.csv given")
     found = {}
-    with open(path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            corner = record["where"].split()[0]
-            found.setdefault((record["row"], corner), []).append(record)
+    for path in paths:
+        with open(path, newline="") as stream:
+            for record in csv.DictReader(stream):
+                corner = record["where"].split()[0]
+                found.setdefault((record["row"], corner), []).append(record)
     print("| row | limit | unit | tt | slow | fast | from |")
     print("|---|---|---|---|---|---|---|")
-    for row in rows:
+    for row in spec_rows():
         cells, sources = [], set()
         for corner in CORNERS:
             records = found.get((row["name"], corner), [])
@@ -40,9 +50,9 @@ def main(path):
                 only = row.get("corners") or (["tt"] if row.get("samples") else None)
                 cells.append("not run" if only and corner not in only else "no value")
             sources.update(record["netlist"] for record in records)
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "") + (" (project)" if row["project"] else "")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {', '.join(sorted(sources)) or '-'} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1:])
