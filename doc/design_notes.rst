@@ -107,3 +107,39 @@ Deprecated read_slang option
 
 Two threads in a scratch ngspice run
    A scratch run used two threads until ``set num_threads=1`` was placed in its start-up file. Every run of the project sets it.
+
+Drawn timing core
+-----------------
+
+Vias too close to the gate contact
+   On devices 0.3 um and 0.15 um wide the source and drain vias sat 0.15 um from the active edge, which left their metal2 0.19 um from the gate via (M2.b). The vias now sit 0.1 um from the far edge.
+
+Contact pads grown toward the gate
+   A sign slip extended the source and drain metal1 pads toward the gate bar and gave 84 M1.b errors. The pads now grow away from the gate.
+
+Metal1 area of short strips
+   The short source and drain strips were under the M1.d minimum area. The pads are 0.21 um by 0.45 um and reach past the active area.
+
+Buried layer under wide wells
+   The kit's deck generates nBuLay under any n-well over 3 um across, which with the ntap1's own nBuLay gave NBL.a errors. Every well is kept under 3 um, so wide PMOS devices are drawn as fingers (the detector tail as 2 um fingers, the header as 1 um fingers).
+
+Taps beside thick-oxide devices
+   Taps within 0.27 um of a neighbour's ThickGateOx gave TGO.b errors in the detector supply row and in the latch. The gaps were widened.
+
+Spacing beside wide supply tracks
+   Tracks next to the 0.6 um supply tracks need 0.24 um (M3.e). The channel pitch allows for a wide neighbour.
+
+Off-grid track ends
+   Computed track ends fell off the 5 nm grid. Every shape is snapped to 5 nm.
+
+Open ports
+   Metal4 columns that ended on a metal3 bus had no via3, so every port was open in LVS. The end vias are drawn explicitly.
+
+Unequal c1 and c2 loads
+   The metal4 lines that collect c1 and c2 under the array sat differently against the plates, for 88.4 fF against 93.3 fF. c1 and c2 swap sides row by row, and the extracted loads are 94.68 fF on each.
+
+Coupling from rdy_n onto c2
+   The steer rdy_n column crossed the c2 tracks and added 1.0 fF of coupling, against 0.08 fF on c1. It was moved onto the axis.
+
+Power-down figures by block
+   The first split of the power-down current counted the bench's osc load inverter in the timing block (2.67 nA at fast and 70 C instead of 1.80 nA). The load now sits on vddd, as the sequencer's input does in the macro.
