@@ -40,7 +40,7 @@ rpd pds pd 1k
 {sim.trim_sources(code)}
 xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
-.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={{vdd}}
+.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={{vdd}} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={{vdd}}
 .save v(osc) i(vdda)
 .tran 20n {stop:.6g}
 """

@@ -10,7 +10,7 @@ from pathlib import Path
 from tools.waveform import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["vi_bias", "idac", "cedtick_timing", "steer", "capbank", "xdet", "srlatch"]
+LEAVES = ["vi_bias", "idac", "cedtick_timing", "steer", "capbank", "xdet", "srlatch", "pd_stretch"]
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQUENCER = ROOT / "build/seq/cedtick_seq.spice"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
