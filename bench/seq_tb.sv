@@ -364,6 +364,34 @@ module seq_tb;
           "disable before the first clk_out: pd not at the end of the pulse");
     check_parked("disable before the first clk_out", 2 * PERIOD);
 
+    // 100 ns low on en during count
+    clear_counts();
+    en = 1'b1;
+    repeat (2) @(posedge osc);
+    #(PERIOD / 4);
+    en = 1'b0;
+    #(EDGE);
+    check(pd === 1'b1, "100 ns low during count: pd did not rise");
+    #(100 - EDGE);
+    en = 1'b1;
+    clear_counts();
+    #(EDGE);
+    check(pd === 1'b0, "100 ns low during count: pd did not fall with en");
+    check_wake("100 ns low during count");
+
+    // 100 ns low on en across an osc rise in run
+    @(negedge osc);
+    #(PERIOD / 2 - 50);
+    en = 1'b0;
+    @(posedge osc);
+    #(EDGE);
+    check(ready === 1'b0 && pd === 1'b0, "100 ns low in run: stop not entered");
+    clear_counts();
+    #(50 - EDGE);
+    en = 1'b1;
+    check_wake("100 ns low in run");
+    check(pd_rises == 0, "100 ns low in run: pd rose");
+
     #1000;
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);

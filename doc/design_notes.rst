@@ -143,3 +143,21 @@ Coupling from rdy_n onto c2
 
 Power-down figures by block
    The first split of the power-down current counted the bench's osc load inverter in the timing block (2.67 nA at fast and 70 C instead of 1.80 nA). The load now sits on vddd, as the sequencer's input does in the macro.
+
+Power-down stretch
+------------------
+
+No range for the timer ramp
+   Thick-oxide inverters trip between 0.45 and 0.77 V over the corners and supplies, so a timer armed at the trip of its low detector had almost no ramp left. The low detector now rises late through a weak pull-up, the clear runs the timer node down to tens of mV before arming, and the stretch no longer depends on the width of pd.
+
+Forward-biased load in the stretch bench
+   A load PMOS in the first stretch bench had its bulk on vss and drew milliamperes. Its bulk is on its own supply, and the loads sit on a supply apart from the block under test.
+
+Stuck operating point of the core
+   With the stretch latch in the core, the operating point of every core run failed at 1.32 V (gmin and source stepping both failed, then timestep too small at vref). The core benches set the stretch latch released with an initial condition, as they already set the oscillator latch.
+
+Glitch decks and tolerances
+   Raising chgtol, abstol, reltol or trtol to speed up the glitch decks gave timestep too small at vref when the wake kicks it. The decks keep the project's tolerances and only allow a larger maximum step (200 ns).
+
+Initial state of the latch
+   An initial condition on q and qb sets only the latch's buffer outputs, and the glitch decks then started with osc high. They set the latch nodes q0 and qi, under their schematic or extracted names.
