@@ -7,14 +7,15 @@ Cedtick is a 32.768 kHz relaxation-oscillator hard macro on IHP SG13G2, made as 
 and Vref cancels. The core follows the time-domain configurable analog block of *Design of Field-Programmable Mixed-Signal IC with Time-Domain Configurable Analog Block* (Seoul National University, sections 2.2 and 2.3.1), set up as a fixed relaxation oscillator. A wake sequencer in SystemVerilog, synthesised to sg13g2 standard cells, powers the core up, counts four cycles and then gates the clock out glitch-free.
 
 ```
- vdda ──┬─────────────┬─────────────────────────────────────────┐
-        │             │                                         │
- vref ──┼─► vi_bias ─ vbp, vbn ─► idac ─ iout ─► steer ─┬─ c1 ─► xdet ─ set_n ─┐
-(rvref) │   (OTA, rhigh,         trim[6:0]              │                    srlatch ─ q, qb ─► steer
+ vdda ──┬─────────────┬──────────────────────────────────────────────────────┐
+        │             │                              cedtick_timing (drawn)  │
+ vref ──┼─► vi_bias ─ vbp, rdy ─► idac ─ iout ─► steer ─┬─ c1 ─► xdet ─ set_n ─┐
+(rvref) │   (OTA, rhigh,          trim[6:0]             │                    srlatch ─ q, qb ─► steer
         │    start-up)                                  └─ c2 ─► xdet ─ clr_n ─┘   │
         │                                      capbank (C1, C2)                  osc
+        │   pd_stretch ─ pds (to every analog block)                              │
  vddd ──┴─► cedtick_seq (sg13g2 cells) ◄── osc ────────────────────────────────────┘
- en, rst_n ──►    ──► pd (to every analog block), ready, clk_out
+ en, rst_n ──►    ──► pd (to pd_stretch), ready, clk_out
 ```
 
 ## Results
@@ -63,59 +64,73 @@ The trimmed codes were 58 (tt), 118 (slow) and 7 (fast). The trim range runs fro
 
 ## Operation
 
-With en low the sequencer holds pd high. The sg13_hv_pmos headers of the bias, the idac and the detectors are open, both capacitors are discharged, the bias lines are clamped to the rails and the latch is parked with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down). The bias loop settles in tens of microseconds, the first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
+With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds, and vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp and NMOS line vbn, start-up, power-down clamps |
-| idac | cells/idac.spice | 95 fixed units plus binary bits of 1 to 64 units on vbp, cascoded, with bit switches |
-| steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches |
+| vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp, start-up, rdy comparison and latch, power-down clamps |
+| idac | cells/idac.spice | 95 fixed units plus binary-weighted bits on vbp, cascoded, with bit switches |
+| steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches, capacitors held clear in power-down and until rdy |
 | capbank | cells/capbank.spice | 2 x 8 unit cap_cmim of 16.55 um in a common-centroid array, 3.31 pF a side |
-| xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down |
-| srlatch | cells/srlatch.spice | thick-oxide NAND latch parked by pd, buffers for q, qb and osc |
-| cedtick_core | cells/cedtick_core.spice | the blocks above |
+| xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down and until rdy |
+| srlatch | cells/srlatch.spice | thick-oxide NAND latch, parked in power-down and until rdy, buffers for q, qb and osc |
+| cedtick_timing | cells/cedtick_timing.spice, layout/cedtick_timing.py | steer, capbank, both xdet and srlatch, the drawn core |
+| pd_stretch | cells/pd_stretch.spice | thick-oxide latch and rhigh-cap_cmim timer that hold the core in power-down for at least 2 us after pd falls |
+| cedtick_core | cells/cedtick_core.spice | vi_bias, idac, cedtick_timing and pd_stretch |
 | cedtick_seq | rtl/cedtick_seq.sv | wake sequencer, synthesised by flow/synth.tcl |
 | cedtick | cells/cedtick.spice | core and sequencer |
 
+The drawn core (doc/cedtick_timing.png, written by `make layout` with layout/picture.py) places the capacitor array in the middle, 4 x 4 units with C1 and C2 in ABBA and BAAB rows inside a ring of dummy units on vss. The two detectors are mirror images on either side of the array, each input pair split into four fingers in ABBA order. steer and srlatch sit on the axis below the array, so c1 and c2, set_n and clr_n, and q and qb run equal lengths, and vref reaches both detectors between vss shields. Every port is labelled on metal4 at the lower edge.
+
+![drawn timing core](doc/cedtick_timing.png)
+
 ## Use
 
-Two commands set up a fresh machine and run the project. The first runs the tests, the second the main job, the whole sign-off:
+Two commands set up a fresh machine and run the project. The first runs the tests, the second the main job, the whole sign-off of both configurations:
 
     make test
     make signoff
 
-Both install the Python packages of requirements.txt first (numpy, scipy, pytest, matplotlib, all served from PyPI) and build the sequencer netlist from source. The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT, and signoff, the sign-off command of this workplace. The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that the macro is not signed off.
+Both install the Python packages of requirements.txt first (numpy, scipy, pytest, matplotlib and klayout, all served from PyPI) and build the sequencer netlist from source, and `make signoff` draws the timing core. The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Magic and Netgen (which signoff runs for LVS and extraction), KLayout's Python module, the IHP SG13G2 PDK under $PDK_ROOT, and signoff, the sign-off command of this workplace. The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that the macro is not signed off.
 
 Other targets:
 
 | target | what it does |
 |---|---|
-| make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80 | one transistor-level transient of the core, prints frequency, duty cycle and supply current |
-| make wake CORNER=ss TEMP=0 | fits the corner's code at 27 C and 1.2 V, then wakes the whole macro from power-down and prints the time to ready and the periods that follow |
+| make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80 | one transistor-level transient of the core (schematic of every block), prints frequency, duty cycle and supply current |
+| make wake CORNER=ss TEMP=0 | fits the corner's code at 27 C and 1.2 V, then wakes the whole macro from power-down (schematic of every block) and prints the time to ready and the periods that follow |
+| make layout | draws cedtick_timing into build/layout/cedtick_timing.gds and renders doc/cedtick_timing.png |
+| make crossed | runs each block's shortest bench at the crossed corners of bench/crossed.toml and writes doc/crossed_corners.rst (about 15 minutes on 8 cores) |
 | make seq | synthesises the sequencer and writes its SPICE netlist under build/seq |
 | make seq-bench | runs the sequencer testbench on the RTL and on the gate netlist |
-| make layout, make model, make datasheet | not built yet, see signoff/pending |
+| make model, make datasheet | not built yet, see signoff/pending |
 
 ## Verification
 
-Every figure comes from a transistor-level ngspice run of the schematic with junction areas and estimated wire loads. No layout is drawn yet, so nothing is extracted. The benches feed vref through its 100 kOhm source, drive the pins through 1 kOhm with 2 ns edges, and load each output with the next stage (a kit inverter). signoff runs each bench at the three corners of signoff/cedtick.limits.toml (tt at 1.2 V and 27 C, ss with wcs resistors and capacitors at 1.08 V and 0 C, ff with bcs at 1.32 V and 70 C), and at the conditions that a row names.
+Every figure comes from a transistor-level ngspice run with junction areas. signoff/cedtick.toml lists the leaf blocks vi_bias, idac and pd_stretch as schematics and cedtick_timing with its layout, so every bench that includes the timing core simulates its extraction (capacitance only, from Magic), while the bias lines keep their estimated wire loads. signoff/cedtick_timing.toml runs the kit's KLayout DRC, LVS and the extraction of the drawn core and one row on that block alone. The benches feed vref through its 100 kOhm source, drive the pins through 1 kOhm with 2 ns edges, and load each output with the next stage (a kit inverter). signoff runs each bench at the three corners of signoff/cedtick.limits.toml (tt at 1.2 V and 27 C, ss with wcs resistors and capacitors at 1.08 V and 0 C, ff with bcs at 1.32 V and 70 C), and at the conditions that a row names.
 
 | bench | kind | what it runs | rows |
 |---|---|---|---|
-| trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, then runs 1.08 V, 1.32 V, 0 C and 70 C at that code, and codes 0 and 127 | freq_trimmed, supply_sensitivity, temp_drift, run_power |
-| wake | command, tools/wake.py | fits the code as trim does, then wakes the whole macro (core and synthesised sequencer at transistor level) from power-down at the corner's own supply and temperature for 520 us | wake_ready, wake_settle, function_typical, function_corners |
-| osc | deck, bench/osc.sp | core alone from a settled state at code 56, four periods, 30 mismatch samples with fixed seeds | duty_cycle |
-| pd | deck, bench/pd.sp | whole macro with en low, vdda and vddd currents averaged over 20 us of a transient | pd_current, sequencer_leakage |
+| trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, then runs 1.08 V, 1.32 V, 0 C and 70 C at that code; the frequencies at codes 0 and 127 come from the fit | freq_trimmed, supply_sensitivity, temp_drift, run_power |
+| wake | command, tools/wake.py | fits the code as trim does, then wakes the whole macro (core and synthesised sequencer at transistor level) from power-down at the corner's own supply and temperature for 520 us; beside it, two glitch decks from a running state drop en for 100 ns during count and across an osc rise in run | wake_ready, wake_settle, function_typical, function_corners, glitch_ready |
+| osc | deck, bench/osc.sp | core alone from a settled state at code 56, 95 us, 30 mismatch samples with fixed seeds | duty_cycle |
+| pd | deck, bench/pd.sp | whole macro with en low, vdda, vddd and vref currents averaged over 20 us of a transient, and the core's blocks once more on supplies of their own | pd_current, sequencer_leakage |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
-| startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down | bias_startup |
+| startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down, with the time of rdy | bias_startup |
+| current_mismatch | deck, bench/current_mismatch.sp | vi_bias and idac alone, charge current at code 56, 30 mismatch samples | current_spread |
+| dac_steps | deck, bench/dac_steps.sp | vi_bias and idac alone, all 128 codes stepped in one transient, 30 mismatch samples | dac_monotonic |
+| stretch | deck, bench/stretch.sp | pd_stretch alone with its load, after pd pulses of 5 ns, 100 ns and 10 us | pd_stretch |
 | logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
-| xdet_delay | deck, bench/xdet_delay.sp | one detector at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high while the bias comes up | no row, characterisation |
+| xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation |
+| timing | deck, bench/timing.sp, signoff/cedtick_timing.toml | the extracted timing core alone, fed 95 nA through a PMOS mirror | timing_duty |
 
-The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, and the SPICE converter of the sequencer netlist.
+Rows named in signoff/cedtick.limits.toml are the specification's. current_spread, dac_monotonic, pd_stretch, glitch_ready and timing_duty are the project's own rows for the cases of the design reviews.
 
-Two planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it (182 nA at tt in a trial run). The planted faults in the model and in the layout, the model itself, the layout, the flow and the datasheet are listed in signoff/pending.
+The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, and the SPICE converter of the sequencer netlist.
+
+Three planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it. tests/faults/detector_d1_open.patch starts the metal4 column of d1 in the detector one channel low, which cuts the input pair's drains off the mirror load, and LVS of cedtick_timing must fail on it. The planted fault that moves a figure of the model, the model itself, the flow and the datasheet are listed in signoff/pending.
 
 ## Budget
 
