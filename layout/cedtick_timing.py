@@ -62,6 +62,14 @@ class Device:
     def activ(self):
         return self.boxes("activ")[0]
 
+    @property
+    def strips(self):
+        return [box.center().x for box in self.boxes("m1")]
+
+    @property
+    def fingers(self):
+        return self.boxes("poly")
+
 
 class Block:
     # every terminal takes a metal2 stub to its net's metal3 track in a channel beside its row,
@@ -114,21 +122,48 @@ class Block:
         self.terminals.append((net, centre.x, centre.y, -1 if up else 1, channel))
         return device
 
-    def row(self, x, y, items, up, channels, gap=0.45):
-        # items: devices, taps and extra space, left to right
-        placed = []
-        for item in items:
-            if isinstance(item, float):
-                x += item
-                continue
-            if item[0] in ("ntap1", "ptap1"):
-                device = self.tap(item[0], x, y, item[1], up, channels[0])
-            else:
-                kind, w, l, ng, strips, gate, *at = item
-                device = self.mos(kind, x, y, w, l, strips, gate, ng, up, channels, at[0] if at else None)
-                placed.append(device)
-            x = device.activ.right + gap
-        return placed
+    def place(self, kind, x, y, w=1.0, l=0.78, ng=1, top=False):
+        # (x, y) is the lower left corner of the activ, or its upper left with top
+        if kind in ("ntap1", "ptap1"):
+            params = {"w": f"{w}u", "l": "0.78u"}
+        else:
+            params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng}
+        height = boxes(layout.create_cell(kind, "SG13_dev", params), "activ")[0].height()
+        return Device(self, kind, params, x, y - height if top else y)
+
+    def contact(self, device, fingers, side, at=None):
+        # one poly bar over the chosen fingers, contacted once at x = at, which may lie beside them to leave a strip free
+        polys = [device.fingers[index] for index in fingers]
+        sign = 1 if side == "top" else -1
+        edge = device.activ.top if side == "top" else device.activ.bottom
+        at = (polys[0].center().x + polys[-1].center().x) / 2 if at is None else at
+        for box in polys:
+            rect(self.cell, "poly", box.left, edge, box.right, edge + sign * 0.3)
+        rect(self.cell, "poly", min(polys[0].left, at - 0.15), edge + sign * 0.16, max(polys[-1].right, at + 0.15),
+             edge + sign * 0.46)
+        rect(self.cell, "cont", at - 0.08, edge + sign * 0.23, at + 0.08, edge + sign * 0.39)
+        rect(self.cell, "m1", at - 0.155, edge + sign * 0.18, at + 0.155, edge + sign * 0.48)
+        return at, edge + sign * 0.33
+
+    def stub(self, device, index, y):
+        # a strip carried on in metal1 to y
+        x = device.strips[index]
+        rect(self.cell, "m1", x - 0.08, device.activ.center().y, x + 0.08, y)
+        return x
+
+    def path(self, layer, points, width=None):
+        width = width or (0.16 if layer == "m1" else 0.2)
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            rect(self.cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2, max(x0, x1) + width / 2,
+                 max(y0, y1) + width / 2)
+
+    def stack(self, x, y, cuts=("via1", "via2")):
+        # a supply strip or tap down to its rail, with pads large enough for the minimum areas
+        for cut in cuts:
+            via(self.cell, cut, x, y)
+            upper = CUTS[cut][1]
+            if cut != cuts[-1]:
+                rect(self.cell, upper, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def cover(self, layer, devices):
         box = db.DBox()
@@ -254,7 +289,7 @@ def srlatch():
                ("qi", ["qb1", "vdda"], 0.5, ["qb1", "vss"], 0.5),
                ("q0", ["vdda", "qi"], 0.5, ["n2", "n3"], 1.5),
                ("clr_n", ["qi", "vdda"], 0.5, ["qi", "n2"], 1.5)]
-    high = block.channel("mid", 0.9, 1, ["set_n/clr_n", "pd", "rdy", "rdy_n", "run", "q0", "qi", "q1", "qb1"]) + 0.9
+    high = block.channel("mid", 0.9, 1, ["set_n/clr_n", "q0", "pd", "rdy", "rdy_n", "q1", "run", "qi", "qb1"]) + 0.9
     pmos, nmos = [], []
     for index, (gate, p_strips, p_width, n_strips, n_width) in enumerate(columns):
         x = (index - 6) * 1.65
@@ -272,7 +307,7 @@ def srlatch():
 
     # wiring
     top = max(device.activ.top for device in pmos)
-    block.top = block.channel("top", top + 0.45, 1, ["q0", "q1", "q/qb", "osc", "qb1", "rdy_n", "run_p", "run", "qi", "vdda"],
+    block.top = block.channel("top", top + 0.45, 1, ["qi", "q0", "q1", "osc", "q/qb", "qb1", "rdy_n", "run_p", "run", "vdda"],
                               {"vdda": 0.6}) + 0.3
     bottom = min(device.activ.bottom for device in nmos)
     block.bottom = block.channel("bottom", bottom - 0.45, -1, ["n1", "n2", "n3", "q0", "q1", "q/qb", "osc", "qb1", "rdy_n", "run",
@@ -289,93 +324,272 @@ def srlatch():
 
 
 def xdet():
-    # a pmos row on vddh over a pmos row on vdda over the nmos row, every port leaving on the right
+    # each stage is placed as one column across the three rows, so that its inner nodes cross the
+    # channels between the rows on short metal1 stubs and meet on short metal2 levels.
     block = Block("xdet")
-    vddh = [("ntap1", "vddh"), 0.3,
-            ("pmos", 12, 2, 6, ["vddh", "tail", "vddh", "tail", "vddh", "tail", "vddh"], "vbp"),
-            ("pmos", 1, 1, 1, ["d1", "tail"], "inp"),
-            ("pmos", 1, 1, 1, ["tail", "n1"], "vref"),
-            ("pmos", 1, 1, 1, ["n1", "tail"], "vref"),
-            ("pmos", 1, 1, 1, ["tail", "d1"], "inp"),
-            ("pmos", 4, 2, 2, ["vddh", "p5", "vddh"], "vbp"),
-            ("pmos", 0.5, 0.5, 1, ["p5", "n1"], "x2"),
-            ("pmos", 8, 0.5, 4, ["vddh", "p3", "vddh", "p3", "vddh"], "vbp"),
-            ("pmos", 0.3, 0.13, 1, ["p3", "a"], "x2"), 0.3,
-            ("ntap1", "vddh")]
-    vdda_thick = [("ntap1", "vdda"), 0.6,
-                  ("pmosHV", 2, 0.45, 2, ["vddh", "vdda", "vddh"], "pd"),
-                  ("pmosHV", 0.3, 0.45, 1, ["vdda", "rdy_n"], "rdy"),
-                  ("pmosHV", 0.6, 0.45, 1, ["vdda", "run_p"], "pd"),
-                  ("pmosHV", 0.6, 0.45, 1, ["run_p", "run"], "rdy_n"),
-                  ("pmosHV", 0.3, 0.45, 1, ["vdda", "hold"], "run")]
-    vdda_thin = [("pmos", 8, 0.5, 4, ["vdda", "p1", "vdda", "p1", "vdda"], "vbp"),
-                 ("pmos", 0.5, 0.13, 1, ["p1", "x2"], "n1"),
-                 ("pmos", 0.5, 0.13, 1, ["x2", "vdda"], "run"),
-                 ("pmos", 0.15, 2, 1, ["vdda", "out_n"], "a"),
-                 ("pmos", 0.15, 2, 1, ["out_n", "vdda"], "run"), 0.3,
-                 ("ntap1", "vdda")]
-    vss_thick = [("ptap1", "vss"), 2.5,
-                 ("nmosHV", 0.3, 0.45, 1, ["rdy_n", "vss"], "rdy"),
-                 ("nmosHV", 0.3, 0.45, 1, ["vss", "run"], "pd"),
-                 ("nmosHV", 0.3, 0.45, 1, ["run", "vss"], "rdy_n"),
-                 ("nmosHV", 0.3, 0.45, 1, ["vss", "hold"], "run")]
-    vss_thin = [("nmos", 2, 0.13, 1, ["d1", "m10"], "d1"),
-                ("nmos", 2, 0.13, 1, ["n1", "m20"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m10", "m11"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m20", "m21"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m11", "m12"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m21", "m22"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m12", "vss"], "d1"),
-                ("nmos", 2, 0.13, 1, ["m22", "vss"], "d1"), 0.3,
-                ("ptap1", "vss"), 0.3,
-                ("nmos", 0.15, 0.13, 1, ["n1", "vss"], "hold"),
-                ("nmos", 1, 0.13, 1, ["x2", "s2"], "tail"),
-                ("nmos", 2, 0.13, 1, ["s2", "s3"], "n1"),
-                ("nmos", 2, 0.13, 1, ["s3", "vss"], "run"),
-                ("nmos", 0.15, 0.13, 1, ["a", "vss"], "x2"),
-                ("nmos", 0.3, 0.13, 1, ["out_n", "n6"], "a"),
-                ("nmos", 0.3, 0.13, 1, ["n6", "vss"], "run"), 0.3,
-                ("ptap1", "vss")]
+    low, high = 4.6, 11.2
+    levels = [7.6, 8.3, 9.0, 9.7, 10.35]
 
-    # nmos row
-    # the extra space ahead of the thick devices lines their gates up with the thick pmos gates of the same nets above.
-    high = block.channel("lower", 0.9, 1, ["d1", "hold", "tail", "x2", "pd", "rdy", "rdy_n", "run", "n1", "a", "vbp"]) + 0.9
-    thick = block.row(0.0, 0.0, vss_thick, True, ("bottom", "lower"))
-    block.cover("thickox", thick)
-    block.row(thick[-1].activ.right + 1.05, 0.0, vss_thin, True, ("bottom", "lower"))
+    # top row, vdda part
+    header = block.place("pmosHV", 2.05, high, 2.0, 0.45, 2)
+    rdy_p = block.place("pmosHV", header.activ.right + 0.6, high, 0.3, 0.45)
+    run_p = block.place("pmosHV", rdy_p.activ.right + 0.6, high, 1.2, 0.45, 2)
+    hold_p = block.place("pmosHV", run_p.activ.right + 0.6, high, 0.3, 0.45)
+    block.cover("thickox", [header, rdy_p, run_p, hold_p])
+    tap_a = block.place("ntap1", hold_p.activ.right + 0.9, high + 0.61)
+    source = block.place("pmos", tap_a.activ.right + 0.75, high, 8.0, 0.5, 4)
+    nand_p = block.place("pmos", source.activ.right + 0.6, high, 0.3, 2.0, 2)
+    starved_p = block.place("pmos", nand_p.activ.right + 0.6, high, 1.0, 0.13, 2)
+    vdda_part = [header, rdy_p, run_p, hold_p, tap_a, source, nand_p, starved_p]
 
-    # pmos rows
+    # top row, vddh island
+    pull_up = block.place("pmos", starved_p.activ.right + 2.45, high, 0.3, 0.13)
+    regen = block.place("pmos", pull_up.activ.right + 0.6, high, 0.5, 0.5)
+    regen_source = block.place("pmos", regen.activ.right + 0.6, high, 4.0, 2.0, 2)
+    pull_source = block.place("pmos", regen_source.activ.right + 0.6, high, 8.0, 0.5, 4)
+    tap_h = block.place("ntap1", pull_source.activ.right + 0.75, high + 0.61)
+    island = [pull_up, regen, regen_source, pull_source, tap_h]
+
     # each nwell stays under 3 um across, because the deck generates nBuLay in wider wells and the taps' own nBuLay notches it.
-    thick = block.row(0.0, high, vdda_thick, False, ("upper", "lower"))
-    block.cover("thickox", thick)
-    thin = block.row(thick[-1].activ.right + 1.05, high, vdda_thin, False, ("upper", "lower"))
-    block.cover("psd", thick + thin)
-    block.cover("nwell", [device for device in block.devices if device.shift.y > high - 1])
-    top = max(device.activ.top for device in thick + thin)
-    high = block.channel("upper", top + 0.45, 1, ["vdda", "rdy_n", "run_p", "run", "hold", "p1", "out_n", "vddh", "x2", "vbp",
-                                                   "vref", "inp"], {"vdda": 0.6}) + 0.9
-    pmos = block.row(0.0, high, vddh, False, ("top", "upper"))
-    block.cover("psd", pmos)
-    block.cover("nwell", [device for device in block.devices if device.shift.y > high - 1])
+    block.cover("psd", vdda_part[:4])
+    block.cover("psd", vdda_part[5:])
+    block.cover("psd", island[:-1])
+    block.cover("nwell", vdda_part)
+    block.cover("nwell", island)
 
-    # wiring
-    top = max(device.activ.top for device in pmos)
-    block.top = block.channel("top", top + 0.45, 1, ["tail", "d1", "n1", "p5", "p3", "a", "vddh"], {"vddh": 0.6}) + 0.3
-    bottom = min(device.activ.bottom for device in block.devices if device.shift.y < 0)
-    block.bottom = block.channel("bottom", bottom - 0.45, -1, ["rdy_n", "run", "hold", "d1", "m10", "m20", "m11", "m21", "m12",
-                                                                "m22", "n1", "x2", "s2", "s3", "a", "out_n", "n6", "vss"],
-                                 {"vss": 0.6}) - 0.3
-    block.left = -0.5
-    block.right = max(device.activ.right for device in block.devices) + 0.8
-    three = ("upper", "lower", "bottom")
-    block.wire(feeds=[("vddh", 2.2, "top", "upper"), ("rdy_n", 3.0, *three), ("run", 6.0, *three), ("hold", 8.0, *three),
-                      ("d1", 9.5, "top", "lower", "bottom"), ("vbp", 12.5, "upper", "lower"), ("n1", 16.0, "top", "lower", "bottom"),
-                      ("out_n", 21.0, "upper", "bottom"), ("tail", 21.5, "top", "lower"), ("x2", 24.0, *three),
-                      ("a", 26.0, "top", "lower", "bottom")],
-               exits=[(net, channel, "right") for net, channel in (("inp", "upper"), ("vref", "upper"), ("vbp", "upper"),
-                                                                   ("vdda", "upper"), ("pd", "lower"), ("rdy", "lower"),
-                                                                   ("out_n", "bottom"), ("vss", "bottom"))],
-               left=block.left, right=block.right)
+    # middle row
+    rdy_n = block.place("nmosHV", rdy_p.activ.left, low + 2.0, 0.3, 0.45, top=True)
+    run_n = block.place("nmosHV", run_p.activ.left, low + 2.0, 0.6, 0.45, 2, top=True)
+    hold_n = block.place("nmosHV", hold_p.activ.left, low + 2.0, 0.3, 0.45, top=True)
+    block.cover("thickox", [rdy_n, run_n, hold_n])
+    tap_s = block.place("ptap1", header.activ.center().x - 0.39, low + 0.61, 0.78)
+    cascode = block.place("nmos", starved_p.activ.left, low, 1.0, 0.13)
+    stack = block.place("nmos", cascode.activ.left - 1.92, low, 4.0, 0.13, 2)
+    nand_n = block.place("nmos", stack.activ.left - 1.92, low + 2.0, 0.6, 0.13, 2, top=True)
+    second = block.place("nmos", cascode.activ.right + 0.6, low + 2.0, 0.15, 0.13, top=True)
+    reset = block.place("nmos", second.activ.right + 0.6, low, 0.15, 0.13)
+    mirror = block.place("nmos", regen.strips[0] - 0.15, low, 16.0, 0.13, 8)
+    tap_m = block.place("ptap1", mirror.activ.right + 0.6, low + 0.61, 0.78)
+
+    # bottom row
+    pair = block.place("pmos", mirror.activ.center().x - 2.91, 0.0, 4.0, 1.0, 4)
+    tail = block.place("pmos", pair.activ.left - 15.18, 0.0, 12.0, 2.0, 6)
+    taps = [block.place("ntap1", tail.activ.left - 1.75, 0.61), block.place("ntap1", pair.activ.right + 0.75, 0.61)]
+    block.cover("psd", [tail, pair])
+    block.cover("nwell", [tail, pair] + taps)
+    block.left, block.right = -0.5, tap_h.activ.right + 1.3
+    edge = block.right - 0.8
+
+    # supply rails over the rows
+    rails = {"bottom": 1.0, "middle": low + 1.0, "top": high + 1.0}
+    rect(block.cell, "m3", 1.2, rails["bottom"] - 0.3, tap_h.activ.center().x + 0.2, rails["bottom"] + 0.3)
+    rect(block.cell, "m3", tap_s.activ.center().x - 0.2, rails["middle"] - 0.3, block.right, rails["middle"] + 0.3)
+    rect(block.cell, "m3", header.activ.left, rails["top"] - 0.3, starved_p.activ.right + 0.9, rails["top"] + 0.3)
+    rect(block.cell, "m3", regen_source.activ.left, rails["top"] - 0.3, tap_h.activ.center().x + 0.2, rails["top"] + 0.3)
+    for device in taps:
+        block.stack(device.activ.center().x, rails["bottom"])
+    for index in (0, 2, 4, 6):
+        block.stack(tail.strips[index], rails["bottom"])
+    for device, index in ((run_n, 0), (run_n, 2), (hold_n, 0), (rdy_n, 0), (nand_n, 0), (second, 1)):
+        block.stub(device, index, rails["middle"])
+        block.stack(device.strips[index], rails["middle"])
+    for device, index in ((stack, 0), (mirror, 4), (tap_s, 0), (tap_m, 0)):
+        block.stack(device.strips[index], rails["middle"])
+    block.stub(reset, 0, low - 0.3)
+    via(block.cell, "via1", reset.strips[0], reset.activ.center().y)
+    block.path("m2", [(reset.strips[0], reset.activ.center().y), (reset.strips[0], rails["middle"])])
+    block.stack(reset.strips[0], rails["middle"], ("via2",))
+    for device, index in ((header, 1), (rdy_p, 0), (run_p, 0), (hold_p, 0), (nand_p, 0), (nand_p, 2), (starved_p, 0)):
+        block.stub(device, index, rails["top"])
+        block.stack(device.strips[index], rails["top"])
+    for device, index in ((tap_a, 0), (source, 0), (source, 2), (source, 4), (regen_source, 0), (regen_source, 2),
+                          (pull_source, 0), (pull_source, 2), (pull_source, 4), (tap_h, 0)):
+        block.stack(device.strips[index], rails["top"])
+
+    # the nand's middle node, widened for the metal1 area rule
+    block.stub(nand_n, 1, low + 1.4)
+
+    # vddh from the header down the left side, and from the island down the right side
+    for index in (0, 2):
+        via(block.cell, "via1", header.strips[index], high + 0.2, "vh")
+    block.path("m2", [(1.5, high + 0.2), (header.strips[2], high + 0.2)])
+    block.stack(1.5, high + 0.2, ("via2", "via3"))
+    block.path("m4", [(1.5, high + 0.2), (1.5, rails["bottom"])])
+    block.stack(1.5, rails["bottom"], ("via3",))
+    x = tap_h.activ.center().x
+    block.path("m2", [(x, rails["top"]), (x, rails["bottom"])])
+    block.stack(x, rails["bottom"], ("via2",))
+
+    # vbp, vref and inp below the bottom row
+    x, y = block.contact(tail, range(6), "bottom", tail.fingers[-1].center().x)
+    via(block.cell, "via1", x, y)
+    block.path("m2", [(x, y), (x, -1.1)])
+    via(block.cell, "via2", x, -1.1)
+    block.path("m3", [(x, -1.1), (block.right, -1.1)])
+    x, y = block.contact(pair, (1, 2), "bottom", pair.strips[2])
+    via(block.cell, "via1", x, y)
+    block.path("m2", [(x, y), (x, -1.8), (edge, -1.8)])
+    for finger in (0, 3):
+        x, y = block.contact(pair, (finger,), "bottom")
+        block.path("m1", [(x, y), (x, -2.6)])
+        via(block.cell, "via1", x, -2.6, "vh")
+    block.path("m2", [(pair.fingers[0].center().x, -2.6), (edge, -2.6)])
+    for y in (-1.8, -2.6):
+        via(block.cell, "via2", edge, y)
+        block.path("m3", [(edge, y), (block.right, y)])
+
+    # tail, n1 and d1 between the bottom and middle rows
+    for x in [tail.strips[index] for index in (1, 3, 5)] + [pair.strips[index] for index in (1, 3)]:
+        block.path("m1", [(x, 0.5), (x, 2.5)])
+        via(block.cell, "via1", x, 2.5)
+    x, y = block.contact(cascode, (0,), "bottom", cascode.strips[1])
+    block.path("m1", [(x, y), (x, 2.5)])
+    via(block.cell, "via1", x, 2.5)
+    block.path("m2", [(tail.strips[1], 2.5), (pair.strips[3], 2.5)])
+    block.path("m1", [(pair.strips[2], 0.5), (pair.strips[2], 3.3)])
+    block.stub(reset, 1, 3.3)
+    for x in (pair.strips[2], reset.strips[1], mirror.strips[0]):
+        via(block.cell, "via1", x, 3.3)
+    block.path("m2", [(reset.strips[1], 3.3), (pair.strips[2], 3.3)])
+    x, y = block.contact(mirror, range(8), "bottom", mirror.strips[8])
+    block.stub(mirror, 8, y)
+    for index in (0, 4):
+        block.path("m1", [(pair.strips[index], 0.5), (pair.strips[index], 4.1)])
+        via(block.cell, "via1", pair.strips[index], 4.1)
+    block.path("m2", [(pair.strips[0], 4.1), (pair.strips[4], 4.1)])
+    block.path("m1", [(pair.strips[4], 4.1), (pair.strips[4], y), (x, y)])
+
+    # n1 rises along the mirror's own strip into the regeneration device's drain
+    block.path("m1", [(mirror.strips[0], 3.3), (mirror.strips[0], high + 0.25)])
+
+    # stack sources bridged under the middle row
+    block.path("m1", [(stack.strips[2], stack.activ.center().y), (stack.strips[2], low - 0.33),
+                      (cascode.strips[0], low - 0.33), (cascode.strips[0], cascode.activ.center().y)])
+
+    # channel between the middle and top rows
+    # x2 shares its level with run, which ends short of it, so that x2 runs beside no node that moves against it.
+    def drop(x, y, level):
+        block.path("m1", [(x, y), (x, levels[level])])
+        via(block.cell, "via1", x, levels[level], "vh")
+
+    def run(level, first, last):
+        block.path("m2", [(first, levels[level]), (last, levels[level])])
+
+    bottom_pads, top_pads = low + 2.33, high - 0.33
+
+    # x2
+    drop(cascode.strips[1], cascode.activ.center().y, 1)
+    block.path("m1", [(cascode.strips[1], levels[1]), (starved_p.strips[1], starved_p.activ.center().y)])
+    x, y = block.contact(second, (0,), "top", second.strips[1])
+    drop(x, y, 1)
+    x, y = block.contact(pull_up, (0,), "bottom", pull_up.strips[0] - 0.45)
+    drop(x, y, 1)
+    x, y = block.contact(regen, (0,), "bottom")
+    drop(x, y, 1)
+    run(1, cascode.strips[1], x)
+
+    # n1
+    x, y = block.contact(starved_p, (1,), "bottom", starved_p.strips[2])
+    drop(x, y, 4)
+    x, y = block.contact(stack, (1,), "top")
+    drop(x, y, 4)
+    via(block.cell, "via1", mirror.strips[0], levels[4], "vh")
+    run(4, x, mirror.strips[0])
+
+    # a
+    x, y = block.contact(nand_n, (1,), "top", nand_p.fingers[1].center().x - 0.06)
+    block.contact(nand_p, (1,), "bottom")
+    block.path("m1", [(x, y), (x, top_pads)])
+    via(block.cell, "via1", x, levels[3], "vh")
+    drop(block.stub(second, 0, bottom_pads), bottom_pads, 3)
+    drop(block.stub(pull_up, 0, top_pads), top_pads, 3)
+    run(3, x, pull_up.strips[0])
+
+    # out_n, up through the nand's pull-ups
+    block.path("m1", [(nand_n.strips[2], nand_n.activ.center().y), (nand_n.strips[2], bottom_pads + 0.05),
+                      (nand_p.strips[1], bottom_pads + 0.05), (nand_p.strips[1], high + 4.5)])
+
+    # run
+    drop(block.stub(run_n, 1, bottom_pads), bottom_pads, 1)
+    drop(block.stub(run_p, 2, top_pads), top_pads, 1)
+    x, y = block.contact(hold_n, (0,), "top")
+    block.contact(hold_p, (0,), "bottom")
+    block.path("m1", [(x, y), (x, top_pads)])
+    via(block.cell, "via1", x, levels[1], "vh")
+    x, y = block.contact(nand_p, (0,), "bottom")
+    drop(x, y, 1)
+    x, y = block.contact(nand_n, (0,), "top", nand_n.strips[0])
+    drop(x, y, 1)
+    x, y = block.contact(stack, (0,), "top")
+    drop(x, y, 1)
+    x, y = block.contact(starved_p, (0,), "bottom", starved_p.activ.left - 0.28)
+    drop(x, y, 1)
+    run(1, run_n.strips[1], x)
+
+    # hold
+    block.stub(hold_n, 1, top_pads)
+    block.stub(hold_p, 1, bottom_pads)
+    via(block.cell, "via1", hold_n.strips[1], levels[0], "vh")
+    x, y = block.contact(reset, (0,), "top", reset.strips[1])
+    drop(x, y, 0)
+    run(0, hold_n.strips[1], x)
+
+    # p3 and p5
+    for device, index in ((pull_up, 1), (pull_source, 1), (pull_source, 3)):
+        drop(block.stub(device, index, top_pads), top_pads, 0)
+    run(0, pull_up.strips[1], pull_source.strips[3])
+    for device in (regen, regen_source):
+        drop(block.stub(device, 1, top_pads), top_pads, 2)
+    run(2, regen.strips[1], regen_source.strips[1])
+
+    # rdy_n, pd and rdy
+    block.contact(rdy_n, (0,), "top")
+    x, y = block.contact(rdy_p, (0,), "bottom")
+    block.path("m1", [(x, bottom_pads), (x, top_pads)])
+    via(block.cell, "via1", x, levels[4], "vh")
+    block.stub(rdy_n, 1, top_pads)
+    block.stub(rdy_p, 1, bottom_pads)
+    via(block.cell, "via1", rdy_n.strips[1], levels[2], "vh")
+    for finger, level in ((0, 3), (1, 2)):
+        x, y = block.contact(run_n, (finger,), "top")
+        block.contact(run_p, (finger,), "bottom")
+        block.path("m1", [(x, y), (x, top_pads)])
+        via(block.cell, "via1", x, levels[level], "vh")
+    run(2, rdy_n.strips[1], run_n.fingers[1].center().x)
+    run(3, 0.4, run_n.fingers[0].center().x)
+    run(4, 0.9, rdy_p.fingers[0].center().x)
+
+    # lines above the top row
+    lines = {"vbp": high + 2.9, "p1": high + 3.6, "out_n": high + 4.5, "rdy": high + 5.2, "pd": high + 5.9, "vdda": high + 6.9}
+    pads = [block.contact(device, range(len(device.fingers)), "top", device.strips[index])
+            for device, index in ((source, 2), (regen_source, 1), (pull_source, 2))]
+    for x, y in pads:
+        block.path("m1", [(x, y), (x, lines["vbp"])])
+        via(block.cell, "via1", x, lines["vbp"], "vh")
+    block.path("m2", [(pads[0][0], lines["vbp"]), (edge, lines["vbp"])])
+    block.stack(edge, lines["vbp"], ("via2", "via3"))
+    block.path("m4", [(edge, lines["vbp"]), (edge, -1.1)])
+    block.stack(edge, -1.1, ("via3",))
+    for device, index in ((source, 1), (source, 3), (starved_p, 2)):
+        via(block.cell, "via1", block.stub(device, index, lines["p1"]), lines["p1"], "vh")
+    block.path("m2", [(source.strips[1], lines["p1"]), (starved_p.strips[2], lines["p1"])])
+    via(block.cell, "via1", nand_p.strips[1], lines["out_n"], "vh")
+    block.path("m2", [(nand_p.strips[1], lines["out_n"]), (edge, lines["out_n"])])
+    x, y = block.contact(header, (0, 1), "top", header.strips[0])
+    block.path("m1", [(x, y), (x, lines["pd"])])
+    via(block.cell, "via1", x, lines["pd"], "vh")
+    for net, x, level in (("pd", 0.4, 3), ("rdy", 0.9, 4)):
+        block.path("m2", [(x, levels[level]), (x, lines[net]), (edge, lines[net])])
+    for net in ("out_n", "rdy", "pd"):
+        via(block.cell, "via2", edge, lines[net])
+        block.path("m3", [(edge, lines[net]), (block.right, lines[net])])
+    x = starved_p.activ.right + 0.9
+    rect(block.cell, "m3", x - 0.3, rails["top"] - 0.3, x + 0.3, lines["vdda"] + 0.3)
+    rect(block.cell, "m3", x - 0.3, lines["vdda"] - 0.3, block.right, lines["vdda"] + 0.3)
+
+    block.bottom, block.top = -3.0, lines["vdda"] + 0.6
+    block.exits = {"vbp": -1.1, "vref": -1.8, "inp": -2.6, "vss": rails["middle"], "out_n": lines["out_n"], "rdy": lines["rdy"],
+                   "pd": lines["pd"], "vdda": lines["vdda"]}
     return block
 
 
@@ -504,30 +718,29 @@ def timing(output):
         def mirrored(points):
             return [(-side * x, y) for x, y in points]
 
-        def exit_level(net, channel):
-            return detector_y + detector.level(channel, net)
+        def exit_level(net):
+            return detector_y + detector.exits[net]
 
         # detector ports
         right = detector_x + detector.right
-        for net, channel in (("vref", "upper"), ("vbp", "upper"), ("pd", "lower"), ("rdy", "lower"), ("vdda", "upper"),
-                             ("vss", "bottom")):
-            y = exit_level(net, channel)
+        for net in ("vref", "vbp", "pd", "rdy", "vdda", "vss"):
+            y = exit_level(net)
             top.path(net, mirrored([(right, y), (column[net], y), (column[net], bus[net])]), widths.get(net, 0.2), end=True)
-        y = exit_level("inp", "upper")
+        y = exit_level("inp")
         c = "c1" if side < 0 else "c2"
         target = switch_y + switch.level("bottom", c)
         top.path(c, mirrored([(right, y), (column["c1"], y), (column["c1"], target), (switch.left, target)]))
-        y = exit_level("out_n", "bottom")
+        y = exit_level("out_n")
         s = "set_n" if side < 0 else "clr_n"
         target = latch_y + latch.level("mid", s)
         top.path(s, mirrored([(right, y), (column["set_n"], y), (column["set_n"], target), (latch.left, target)]))
 
         # vref runs between two vss columns, and on its bus between the shield line and the vss bus
-        high = exit_level("vref", "upper") + 1.0
+        high = exit_level("vref") + 1.0
         top.path("vss", mirrored([(column["shield"], high), (column["shield"], bus["shield"]), (column["shield"], bus["vss"])]),
                  end=True)
         landing = max(cap_y + 8.0, high)
-        top.path("vss", mirrored([(column["vss"], landing), (column["vss"], exit_level("vss", "bottom"))]), 1.0)
+        top.path("vss", mirrored([(column["vss"], landing), (column["vss"], exit_level("vss"))]), 1.0)
         x = -side * column["vss"]
         rect(top.cell, "m5", side * (cap.half + 0.6), cap_y + 6.0, x + side * 0.5, cap_y + 10.0)
         via(top.cell, "via4", x, cap_y + 8.0)
