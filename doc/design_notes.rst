@@ -141,6 +141,12 @@ Unequal c1 and c2 loads
 Coupling from rdy_n onto c2
    The steer rdy_n column crossed the c2 tracks and added 1.0 fF of coupling, against 0.08 fF on c1. It was moved onto the axis.
 
+Slow detector on the first drawing
+   The first drawing routed the detector on long metal4 columns, which put 13 to 15 fF of wiring on n1, x2, a and d1 against the 2 fF estimated. The starved inverter runs at about 26 nA, so the extracted core ran 6% slower than the schematic and the typical code moved up by 12 codes, leaving the slow corner short of range. The detector is redrawn in three rows, one column a stage, with metal1 stubs and short metal2 runs, and the four nodes carry 3.1 to 4.7 fF. The drawn core is then 1.5% slower than the schematic at the same current.
+
+Metal1 notches and small areas in the redrawn detector
+   Via pads on stubs ended 0.175 um from a pad of the same net (M1.b) in three places, and two strips were under 0.09 um2 (M1.d). Tracks were moved by 0.1 um and the strips lengthened.
+
 Power-down figures by block
    The first split of the power-down current counted the bench's osc load inverter in the timing block (2.67 nA at fast and 70 C instead of 1.80 nA). The load now sits on vddd, as the sequencer's input does in the macro.
 
