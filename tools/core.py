@@ -9,6 +9,7 @@ from tools.waveform import WaveformError, crossings, period_duty
 TARGET_HZ = 32768.0
 FIXED_UNITS = 95
 FIT_CODES = (40, 80)
+START_V = 1.2
 
 
 @dataclass
@@ -31,8 +32,10 @@ class Oscillation:
 
 
 def core_body(code, stop):
+    # The operating point is solved at 1.2 V and the supply moves to vdd over the first 2 us, because at 1.32 V
+    # gmin and source stepping fail and the transient operating point stalls at vref. The first period is not measured.
     return f"""
-vdda vdda 0 {{vdd}}
+vdda vdda 0 pwl(0 {START_V} 2u {{vdd}})
 vrefs vrefs 0 {{vref}}
 rrefs vrefs vref {{rvref}}
 vpd pds 0 0
@@ -40,7 +43,7 @@ rpd pds pd 1k
 {sim.trim_sources(code)}
 xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
-.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={{vdd}} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={{vdd}}
+.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V}
 .save v(osc) i(vdda)
 .tran 20n {stop:.6g}
 """
