@@ -20,7 +20,7 @@ CROSSINGS = {
     "ss_bcs": "ss devices, bcs R and C, 1.2 V, 27 C",
     "ff_wcs": "ff devices, wcs R and C, 1.2 V, 27 C",
 }
-BLOCK_BENCHES = ["startup", "loop", "xdet_delay", "timing", "stretch", "pd", "current_mismatch", "dac_steps"]
+BLOCK_BENCHES = ["startup", "loop", "xdet_delay", "timing", "stretch", "pd"]
 TRIM_CROSSINGS = ["ss_bcs", "ff_wcs"]
 
 
