@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below is a concrete failing case. The first table holds the findings on the architecture, the second the cases from a later review of the plan. The last column names the bench or test of this project that covers the case, or says that it is not covered yet and why.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below is a concrete failing case. The first table holds the findings on the architecture, the second the cases from a later review of the plan, and the last two the review of the first cut and the review of the revised plan. The last column names the bench or test of this project that covers the case, or says that it is not covered yet and why.
 
 Architecture
 ------------
@@ -91,18 +91,18 @@ Cases from the second review
    * - D1
      - en falls in run, the sequencer enters stop at a rise of osc, and en rises again before osc falls. When osc falls the state passes through off, and pd could pulse for a few gate delays, too short to reset the bias lines and the capacitors. A short low on en during count gives the same short pd pulse.
      - serious
-     - Stop case handled. pd is the NOR of (en and rst_n), ready and the gate hold, so when en is high again as osc falls the state passes through off with pd held low, and the core keeps running (0 ns of pd in the RTL, gate-level and transistor runs of the sequencer). Count case still open: a short low on en during count gives a pd pulse as short as the low, and no minimum power-down time is enforced.
-     - tests/test_seq.py (en raised during stop, en falling during count). The count case is listed in signoff/pending (pd_min_width).
+     - Stop case handled in the sequencer. pd is the NOR of (en and rst_n), ready and the gate hold, so when en is high again as osc falls the state passes through off with pd held low, and the core keeps running. Count case: pd_stretch holds the core in power-down for at least 2 us after any pd pulse, so a short low on en gives a whole reset and a normal wake.
+     - tests/test_seq.py (100 ns lows on en during count and across an osc rise in run), stretch bench (pd_stretch row), wake bench glitch decks (glitch_ready row, glitch_c1_first)
    * - D2
      - In power-down the starved nodes of the detectors float. When pd falls the latch and the output hold are released at once while the bias needs tens of microseconds, so both detector outputs may read low, q and qb both go high, osc rises with no C1 ramp, and the false edge counts as one of the four.
      - serious
-     - Partly fixed. In power-down each detector presets its starved node high and its first-stage output low, and after pd falls the starved node is held high by the leakage of its preset device until the bias is up, so out_n stays high. The latch is still released when pd falls, not when the bias is up.
-     - xdet_delay bench (false_low above 0.99 at three corners), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The latch release is listed in signoff/pending (latch_release).
+     - Partly fixed. steer, xdet and srlatch take rdy and hold the capacitors clear, the detector outputs high (actively, not by leakage) and the latch parked until it rises. rdy is still an inverter of the stretched pd inside vi_bias, so the hold ends 2 us or more after pd falls and not when the bias is up.
+     - xdet_delay bench (false_low), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The current comparison is listed in signoff/pending (latch_release).
    * - D3
      - Supply sensitivity, drift and duty cycle must be met on the extracted core, but no subcircuit holds just the drawn blocks (steer, capbank, both detectors, latch), so the wiring between them is never extracted or simulated.
      - serious
-     - Not built yet. The drawn core, its own subcircuit, layout and analog configuration are part of the layout work.
-     - not covered yet, listed in signoff/pending (layout, extracted_core)
+     - cedtick_timing holds steer, capbank, both detectors and the latch and is drawn by layout/cedtick_timing.py. Every bench that includes it simulates its extraction.
+     - signoff/cedtick_timing.toml (DRC, LVS, timing_duty), trim, wake, osc and pd benches on the extracted core
 
 Review of the first cut
 -----------------------
@@ -124,8 +124,8 @@ Review of the first cut
    * - F2
      - The pending row on devices drawn with m said that an m group shares one mismatch draw and so understates its spread. The kit divides the threshold and mobility sigma by sqrt(m w l), so an m group has the spread of its mean, and only its width (4 nm) and length (2 nm) draws are shared, which overstates a narrow group.
      - minor
-     - Reason corrected. Matched devices whose own mismatch sets a figure are drawn as separate instances.
-     - current_mismatch and dac_steps benches (30 samples)
+     - Reason corrected in signoff/pending (mismatch_m). The groups stay until the mismatch benches exist.
+     - not covered yet, listed in signoff/pending (mismatch_m)
    * - F3
      - vi_bias generated vbn (four vbp units into a thick diode, about 2.5 nA) and the core routed it to both detectors, where no device used it.
      - minor
@@ -139,8 +139,8 @@ Review of the first cut
    * - F5
      - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
      - serious
-     - Crossed corners are run outside CI and recorded, and the charge-current spread over mismatch is a row.
-     - doc/crossed_corners.rst, current_spread row
+     - Crossed corners are run outside CI and recorded. The charge-current spread over mismatch is still to become a row.
+     - doc/crossed_corners.rst (make crossed). The spread is listed in signoff/pending (current_spread)
 
 Review of the revised plan
 --------------------------
@@ -157,22 +157,22 @@ Review of the revised plan
    * - V1
      - A ready signal taken from the start-up's release rises at once, because the parked gain source releases it within tens of ns of pd falling, while vbp is still at vdda and no unit carries current. The other release node crosses mid-rail at 20 to 25% of the final current.
      - serious
-     - rdy comes from a current comparison of vbp units against an NMOS copy on the gain gate, set near 80% of the final current and held by a latch that pd clears.
-     - startup bench (rdy_us), wake bench (c1_first, first ramp after rdy)
+     - steer, xdet and srlatch wait for rdy. The current comparison that is to drive rdy is not built, and rdy is still an inverter of the stretched pd.
+     - wake bench (c1_first). The comparison is listed in signoff/pending (latch_release)
    * - V2
      - Every ratio of the V-to-I chain sat in weak inversion, for about 6% sigma of the charge current at a fixed code (5.1% measured over 16 samples). At slow a part 4.8% low cannot trim within 1% even at code 127, and at fast a part 8.4% high cannot at code 0.
      - serious
-     - The ratio devices are degenerated and grown, and the typical code is centred.
-     - current_spread row (30 samples)
+     - Not fixed. A first attempt with degenerated and grown ratio devices missed the loop's phase margin and the bias settling time at slow (doc/design_notes.rst).
+     - not covered yet, listed in signoff/pending (current_spread)
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious
-     - The units are grown, or the upper bits split into equal segments decoded inside idac.
-     - dac_monotonic row (worst step and non-monotonic count over 30 samples)
+     - Not fixed. The units are to grow, or the upper bits to be split into equal segments decoded inside idac.
+     - not covered yet, listed in signoff/pending (dac_monotonic)
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
      - serious
-     - Ends of the trim range come from the fit, the osc deck is 95 us long, and the glitch cases run on a short deck of their own beside the wake run.
+     - Ends of the trim range come from the fit, the osc deck is 95 us long, and the glitch cases run on short decks of their own beside the wake run.
      - CPU times of every bench and the CI wall time in the README
    * - V5
      - The port table gave cedtick_timing an rdy pin but steer, xdet and srlatch had none, so rdy would reach no device while LVS and the wake bench still passed.
@@ -187,5 +187,5 @@ Review of the revised plan
    * - V7
      - With the first ramp held until rdy, ready comes near t_rdy + T/2 + 3T, about 165 us at slow, past the 155 us budget.
      - minor
-     - Budget raised to 170 us (row limit 200 us), and rdy's time printed.
-     - wake bench (wake_ready), startup bench (rdy_us)
+     - Budget raised to 170 us (row limit 200 us). rdy's own time waits for the current comparison.
+     - wake bench (wake_ready)
