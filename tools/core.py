@@ -66,8 +66,8 @@ def run_core(setup, code, vdd=None, temp=None, stop=None, name=None):
     temp = setup.temp if temp is None else temp
     name = name or f"core_c{code}_{vdd:g}v_{temp:g}c"
     if stop is None:
-        # four rises after the first at the longest period of the slow corner
-        stop = 170e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
+        # four rises at the longest period of the slow corner, whose first ramp can take a whole period
+        stop = 200e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
     table = sim.run(setup, name, core_body(code, stop), ["v(osc)", "i(vdda)"], vdd, temp,
                     includes=[sim.ROOT / "cells/cedtick_core.spice", sim.stdcells()])
     return measure(table, vdd, code, temp)
