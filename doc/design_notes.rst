@@ -114,6 +114,9 @@ Degenerated V-to-I chain, first attempt
 Operating point of the core runs
    With the stretch and the ready latch in the core, the operating point of a core run often fails gmin and source stepping and falls back on a transient operating point, which stalled at vref at 1.32 V. The core runs solve the operating point at 1.2 V, set the stretch latch released and the oscillator latch parked by initial conditions, and move the supply to its value over the first 2 us.
 
+Core runs cut short at slow
+   On the extracted core at the slow corner the first ramp after the operating point took a whole period (the first rise of osc at 46.9 us at code 40, where the period is 48.1 us), so a 190 us run held three rises where the fit needs four, and the trim and wake benches stopped. The core runs last 200 us at code 56 and above, scaled up by (95 + 56)/(95 + code) below it.
+
 Drawn timing core
 -----------------
 
