@@ -31,38 +31,13 @@ xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
 
-* the core's blocks once more, each on a supply of its own, wired as in cedtick_core with pd high
-vsb supply_bias 0 {vdd}
-vsd supply_dac 0 {vdd}
-vst supply_timing 0 {vdd}
-vsst supply_stretch 0 {vdd}
-vsref split_refs 0 {vref}
-rsref split_refs split_vref {rvref}
-vpd pds0 0 {vdd}
-rpd pds0 split_pd 1k
-xsstretch supply_stretch 0 split_pd split_pds pd_stretch
-xsbias supply_bias 0 split_vref split_pds split_vbp split_rdy vi_bias
-xsdac supply_dac 0 split_vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 split_pds split_iout idac
-xstiming supply_timing 0 split_iout split_vref split_vbp split_pds split_rdy split_osc cedtick_timing
-xsload split_oscb split_osc vddd 0 sg13g2_inv_1
-cswbp split_vbp supply_bias 60f
-cswrdy split_rdy 0 10f
-
 * currents from a transient, never from the operating point
-.save i(vdda) i(vddd) i(vrefs) i(vsb) i(vsd) i(vst) i(vsst)
+.save i(vdda) i(vddd) i(vrefs)
 .tran 100n 40u 0 200n
 .meas tran ianalog avg i(vdda) from=20u to=40u
 .meas tran idigital avg i(vddd) from=20u to=40u
 .meas tran ireference avg i(vrefs) from=20u to=40u
-.meas tran ibias avg i(vsb) from=20u to=40u
-.meas tran idac avg i(vsd) from=20u to=40u
-.meas tran itiming avg i(vst) from=20u to=40u
-.meas tran istretch avg i(vsst) from=20u to=40u
 .meas tran ipd_na param='-1e9*ianalog'
 .meas tran seq_leak_na param='-1e9*idigital'
 .meas tran vref_pd_na param='1e9*ireference'
-.meas tran ipd_bias_na param='-1e9*ibias'
-.meas tran ipd_dac_na param='-1e9*idac'
-.meas tran ipd_timing_na param='-1e9*itiming'
-.meas tran ipd_stretch_na param='-1e9*istretch'
 .end

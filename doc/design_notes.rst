@@ -157,7 +157,7 @@ Metal1 notches and small areas in the redrawn detector
    Via pads on stubs ended 0.175 um from a pad of the same net (M1.b) in three places, and two strips were under 0.09 um2 (M1.d). Tracks were moved by 0.1 um and the strips lengthened.
 
 Power-down figures by block
-   The first split of the power-down current counted the bench's osc load inverter in the timing block (2.67 nA at fast and 70 C instead of 1.80 nA). The load now sits on vddd, as the sequencer's input does in the macro.
+   A second copy of the core's blocks on supplies of their own split the power-down current by block (0.66 nA in vi_bias, 0.35 nA in idac, 1.80 nA in the timing core and 0.44 nA in the stretch at ff and 70 C, 3.25 nA in all). The first split counted the bench's osc load inverter in the timing block, and the copy later made the operating point of the pd deck fail at 27 C and 1.32 V at tt and slow, so it was taken out of the bench and the split is listed as open.
 
 Power-down stretch
 ------------------
