@@ -1,6 +1,7 @@
 """Each block's shortest bench at the crossed corners of bench/crossed.toml, outside CI.
 
-python3 tools/crossed.py writes doc/crossed_corners.rst from the runs it makes under build/crossed.
+python3 tools/crossed.py writes doc/crossed_corners.rst from the runs it makes under build/crossed;
+with --table-only it writes the page from the runs already there.
 """
 import csv
 import datetime
@@ -58,9 +59,13 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
     jobs = [(BLOCK_BENCHES, corner, build / f"blocks_{corner}") for corner in CROSSINGS]
     jobs += [(["trim"], corner, build / f"trim_{corner}") for corner in TRIM_CROSSINGS]
-    started = datetime.datetime.now(datetime.timezone.utc)
-    with ThreadPoolExecutor(3) as pool:
-        codes = list(pool.map(lambda job: simulate(*job), jobs))
+    if "--table-only" in sys.argv:
+        started = datetime.datetime.fromtimestamp(min(out.stat().st_mtime for _, _, out in jobs), datetime.timezone.utc)
+        codes = [0] * len(jobs)
+    else:
+        started = datetime.datetime.now(datetime.timezone.utc)
+        with ThreadPoolExecutor(3) as pool:
+            codes = list(pool.map(lambda job: simulate(*job), jobs))
     names = rows_by_about()
 
     lines = ["Crossed corners", "===============", "",

@@ -1,0 +1,326 @@
+Crossed corners
+===============
+
+Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 07:24 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - conditions
+   * - ss_cold_high
+     - ss devices, wcs R and C, 1.32 V, 0 C
+   * - ss_hot_low
+     - ss devices, wcs R and C, 1.08 V, 70 C
+   * - ff_hot_low
+     - ff devices, bcs R and C, 1.08 V, 70 C
+   * - ff_cold_high
+     - ff devices, bcs R and C, 1.32 V, 0 C
+   * - ss_bcs
+     - ss devices, bcs R and C, 1.2 V, 27 C
+   * - ff_wcs
+     - ff devices, wcs R and C, 1.2 V, 27 C
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - benches
+     - row
+     - figure
+     - limit
+     - status
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 1.5791 nA
+     - at most 5
+     - met on the schematic
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     -  nA
+     - at most 1
+     - not measured (stretch)
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 2.1649 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 85.212 deg
+     - at least 60
+     - met
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 67.299 us
+     - at most 100
+     - met on the schematic
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 5.8885 us
+     - at least 2
+     - met on the schematic
+   * - ss_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.963 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 1.5791 nA
+     - at most 5
+     - met on the schematic
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     -  nA
+     - at most 1
+     - not measured (stretch)
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 2.1649 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 98.496 deg
+     - at least 60
+     - met
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 56.869 us
+     - at most 100
+     - met on the schematic
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 5.4379 us
+     - at least 2
+     - met on the schematic
+   * - ss_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.974 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 3.2246 nA
+     - at most 5
+     - met on the schematic
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     - 2.0336 nA
+     - at most 1
+     - missed on the schematic (stretch)
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 90.175 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 105.38 deg
+     - at least 60
+     - met
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 27.424 us
+     - at most 100
+     - met on the schematic
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 2.9204 us
+     - at least 2
+     - met on the schematic
+   * - ff_hot_low
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.965 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 3.2246 nA
+     - at most 5
+     - met on the schematic
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     - 2.0336 nA
+     - at most 1
+     - missed on the schematic (stretch)
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 90.175 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 85.702 deg
+     - at least 60
+     - met
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 31.661 us
+     - at most 100
+     - met on the schematic
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 3.1833 us
+     - at least 2
+     - met on the schematic
+   * - ff_cold_high
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.954 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 1.5791 nA
+     - at most 5
+     - met on the schematic
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     -  nA
+     - at most 1
+     - not measured (stretch)
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 2.1649 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 90.467 deg
+     - at least 60
+     - met
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 31.878 us
+     - at most 100
+     - met on the schematic
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 2.9512 us
+     - at least 2
+     - met on the schematic
+   * - ss_bcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.961 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current
+     - 3.2246 nA
+     - at most 5
+     - met on the schematic
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_current_stretch
+     - 2.0336 nA
+     - at most 1
+     - missed on the schematic (stretch)
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - sequencer_leakage
+     - 90.175 nA
+     - no limit
+     - measured on the schematic (stretch)
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_loop_pm
+     - 91.875 deg
+     - at least 60
+     - met
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - bias_startup
+     - 58.691 us
+     - at most 100
+     - met on the schematic
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - pd_stretch
+     - 6.0601 us
+     - at least 2
+     - met on the schematic
+   * - ff_wcs
+     - startup, loop, xdet_delay, timing, stretch, pd
+     - timing_duty
+     - 49.966 %
+     - at least 45, at most 55
+     - met on the schematic
+   * - ss_bcs
+     - trim
+     - (no table)
+     -
+     - 
+     - bench did not run, see the log
+   * - ff_wcs
+     - trim
+     - freq_trimmed
+     -  %
+     - at least -1, at most 1
+     - not measured
+   * - ff_wcs
+     - trim
+     - supply_sensitivity
+     -  %
+     - at most 1
+     - not measured
+   * - ff_wcs
+     - trim
+     - supply_sensitivity_stretch
+     -  %
+     - at most 0.3
+     - not measured (stretch)
+   * - ff_wcs
+     - trim
+     - temp_drift
+     -  %
+     - at most 15
+     - not measured
+   * - ff_wcs
+     - trim
+     - run_power
+     -  uW
+     - at most 0.6
+     - not measured
+   * - ff_wcs
+     - trim
+     - trim_code_room
+     -  code
+     - at least 3, at most 124
+     - not measured
