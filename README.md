@@ -20,33 +20,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 ## Results
 
-Every figure below comes from one CI run of a fresh clone (`bash .ci/run`, empty HOME, 2026-12-20 00:54 to 01:12 UTC), whose `signoff run signoff/cedtick.toml` ended SIGNOFF OPEN: every measured binding row is met, and what is not built yet is listed in signoff/pending. All figures are from the schematic with estimated wire loads (signoff reports the loop and logic rows as "configured"). No layout exists yet, so nothing is extracted. The table was written by `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv` from that run. Rows limited to tt by the specification read "not run" at the other corners, and "no value" marks a bench that is not built.
-
-| row | limit | unit | tt | slow | fast | from |
-|---|---|---|---|---|---|---|
-| freq_trimmed | at least -1, at most 1 | % | -0.0214 | -0.045 | -0.3279 | schematic |
-| supply_sensitivity | at most 1 | % | 0.0839 | 0.065 | 0.118 | schematic |
-| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.0839 | 0.065 | 0.118 | schematic |
-| temp_drift | at most 15 | % | 11.28 | 10.75 | 12.29 | schematic |
-| run_power | at most 0.6 | uW | 0.2862 | not run | not run | schematic |
-| pd_current | at most 5 | nA | 1.376 | 0.9921 | 2.782 | schematic |
-| pd_current_stretch (stretch) | at most 1 | nA | 0.6215 | 0.4525 | 1.507 | schematic |
-| sequencer_leakage (stretch) | none | nA | 14.89 | 2.187 | 89.39 | schematic |
-| wake_ready | at most 200 | us | 125.6 | 153.3 | 99.75 | schematic |
-| wake_settle | at most 1 | % | 0.0001513 | 0.002026 | 1.842e-05 | schematic |
-| function_typical | at least -1, at most 1 | % | 0.01086 | not run | not run | schematic |
-| function_corners | at least 8 | periods | 11 | 9 | 14 | schematic |
-| duty_cycle | at least 45, at most 55 | % | 49.15 to 50.72 (30 samples) | not run | not run | schematic |
-| bias_loop_pm | at least 60 | deg | 89.95 | 85.49 | 104.7 | configured |
-| bias_startup | at most 100 | us | 47.27 | 71 | 26.31 | schematic |
-| model_agreement | at least -2, at most 2 | % | no value | not run | not run | - |
-| logic_bench | at most 0 | failures | no value | not run | not run | - |
-| logic_reset | at most 0 | outputs | 0 | not run | not run | configured |
-| logic_route | at most 0 | violations | no value | not run | not run | - |
-| logic_setup_slack | at least 0 | ns | no value | not run | not run | - |
-| logic_hold_slack | at least 0 | ns | no value | not run | not run | - |
-
-The trimmed codes were 58 (tt), 118 (slow) and 7 (fast). The trim range runs from 20.78 to 46.53 kHz at tt, from 15.16 to 34.05 kHz at slow and from 30.52 to 67.94 kHz at fast (codes 0 and 127, trim bench of the same run). The only stretch row missed is the power-down current of 1 nA at 27 C at the fast corner (1.51 nA).
+The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
 ## Pins
 
@@ -58,7 +32,7 @@ The trimmed codes were 58 (tt), 118 (slow) and 7 (fast). The trim range runs fro
 | vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates, and the start-up and wake devices of vi_bias pass current through it only while the bias loop comes up. |
 | rst_n | input | asynchronous reset of the sequencer, low active |
 | en | input | enable; the macro runs while en and rst_n are high |
-| trim[6:0] | input | frequency trim, I = (95 + code) I_u with I_u = Vref/(80 R), code 58 at typical |
+| trim[6:0] | input | frequency trim, I = (95 + code) I_u with I_u = Vref/(80 R), trimmed per part |
 | ready | output | high from the fourth oscillator rise after enable until disable |
 | clk_out | output | gated 32.768 kHz clock, the first pulse is the fifth oscillator period |
 
@@ -134,24 +108,15 @@ Three planted faults are in place, each a patch that signoff applies to a copy o
 
 ## Budget
 
-Measured against the design budgets at the typical corner unless a corner is named. The source of each figure is given: CI is the run of the results table, and the rest are runs of `signoff sim` made on 2026-12-20 with the same cells.
+Measured against the design budgets at the typical corner unless a corner is named. The source of each figure is given: CI is the run of the results table, and the rest are runs of `signoff sim` or `signoff run` made on 2026-12-20 with the same cells unless noted.
 
 | quantity | budget | measured | source |
 |---|---|---|---|
-| charge current at code 56 | 95 nA at the trimmed code | 93.6 nA | startup bench, tt, CI |
-| rhigh branch Vref/R | 50 nA | 49.96 nA | startup bench, tt, CI |
-| vi_bias supply (rhigh, gain, replica, OTA) | 90 nA | 102.4 nA | startup bench, tt, CI |
-| one detector, averaged over a 15 us ramp at code 64 | 25 nA | 18.5 nA | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
-| whole core at the trimmed code 58 | 265 nA | 238.5 nA | trim bench, tt, CI |
-| running power | 0.32 uW (0.6 uW limit) | 0.286 uW | trim bench, tt, CI |
-| detector delay at code 64 slope (29.7 mV/us) | 1.2 us with logic and reset | 0.973 us (1.159 us at code 0, 0.869 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
-| C1 = C2 | about 3.3 pF | 3.31 pF of cap_cmim plus 25 fF of estimated wiring | cells/capbank.spice |
-| trimmed code, tt / slow / fast | 56 +/- 3, near 120, near 8 | 58 / 118 / 7 | trim bench, CI |
-| power-down current, fast, 70 C, 1.32 V | 2 nA (5 nA limit) | 2.78 nA | pd bench, CI |
-| bias settling, slow | 40 us (100 us limit) | 71.0 us | startup bench, slow, CI |
-| enable to ready, slow | 155 us (200 us limit) | 153.3 us | wake bench, slow, CI |
-| detector tail headroom, slow (ss, 1.08 V, 0 C) | 100 mV | 313 mV | transient of the trim deck at code 118, 1.08 V, 0 C, with the tail nodes saved |
-| OTA tail headroom, slow | 100 mV | 338 mV | same run |
-| idac unit and cascode, slow, iout at its peak of 0.54 V | 100 mV | 117 mV and 424 mV | same run |
+| c1 and c2 wiring of the drawn core | about 25 fF estimated before drawing | 86.9 fF each (capacitor array collection lines) | extraction in `signoff run signoff/cedtick_timing.toml` |
+| detector inner nodes n1, x2, a, d1 | 2 fF estimated before drawing | 4.66, 3.82, 3.21, 3.06 fF | same run |
+| drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
+| detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
+| power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 3.27 nA (trial run of the pd bench); a trial split gave 0.66 nA in vi_bias, 0.35 nA in idac, 1.80 nA in the timing core and 0.44 nA in the stretch | pd bench; the split from a trial run of the pd bench with a block copy, since taken out |
 
-CPU time of the command benches in the CI run (they print cpu_s): trim 892 s, 827 s and 1177 s, wake 812 s, 754 s and 929 s at tt, slow and fast. A run of the osc deck (150 us of the core) takes about 75 s and a pd run 12 to 28 s. The whole CI run took 1077 s of wall time on 8 cores, under the 30 minutes aimed at. Over budget at typical: the vi_bias supply (102 nA against 90 nA, from the doubled replica that speeds the wake) and the bias settling at the slow corner, which meets its row but not the 40 us design target.
+Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is missed at the fast corner.
