@@ -108,7 +108,7 @@ Three planted faults are in place, each a patch that signoff applies to a copy o
 
 ## Budget
 
-Measured against the design budgets at the typical corner unless a corner is named. The source of each figure is given: CI is the run of the results table, and the rest are runs of `signoff sim` or `signoff run` made on 2026-12-20 with the same cells unless noted.
+Measured against the design budgets at the typical corner unless a corner is named. The source of each figure is given. Each is a run of `signoff sim` or `signoff run` made on 2026-12-20 with the cells of this revision.
 
 | quantity | budget | measured | source |
 |---|---|---|---|
