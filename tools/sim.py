@@ -91,23 +91,23 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
 
-def run(setup, name, body, vectors, vdd=None, temp=None, includes=(), minutes=15):
+def run(setup, name, body, vectors, vdd=None, temp=None, includes=()):
     """One ngspice run of body at the setup's corner. Returns the saved vectors by name.
 
     A run that stops on a timestep too small is run once more with a tighter truncation error (trtol=1),
     and says so, because the regenerative edge of a detector still trips ngspice now and then.
     """
     try:
-        return _run(setup, name, body, vectors, vdd, temp, includes, minutes, "")
+        return _run(setup, name, body, vectors, vdd, temp, includes, "")
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"# {name}: timestep too small, run again with trtol=1")
         setup.retries += 1
-        return _run(setup, name, body, vectors, vdd, temp, includes, minutes, ".option trtol=1")
+        return _run(setup, name, body, vectors, vdd, temp, includes, ".option trtol=1")
 
 
-def _run(setup, name, body, vectors, vdd, temp, includes, minutes, options):
+def _run(setup, name, body, vectors, vdd, temp, includes, options):
     vdd = setup.vdd if vdd is None else vdd
     temp = setup.temp if temp is None else temp
     folder = setup.folder
@@ -120,11 +120,8 @@ def _run(setup, name, body, vectors, vdd, temp, includes, minutes, options):
              f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(line for line in lines if line) + "\n")
     environment = os.environ | spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    # no clock limit of its own: a loaded machine slows every run, and the bench's own time-out in signoff stays
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     found = ERRORS.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:

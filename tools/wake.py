@@ -56,7 +56,7 @@ def macro_includes():
 def wake(setup, code, name="wake"):
     vectors = ["v(clk_out)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacro.xcore.xtiming.c1)", "v(xmacro.xcore.xtiming.c2)", "v(en)",
                "v(vref)", "i(vrefs)"]
-    table = sim.run(setup, name, macro_body(code), vectors, includes=macro_includes(), minutes=20)
+    table = sim.run(setup, name, macro_body(code), vectors, includes=macro_includes())
     return judge(table, setup.vdd, setup.params.get("vref", 0.4))
 
 
@@ -176,7 +176,7 @@ def glitch_count(setup, code):
     rise = GLITCH_AT + GLITCH_LOW
     stop = f"stop when v(ready) > {half:.6g} when time > {rise + 1e-6:.6g}"
     body = glitch_body(code, COUNT_STATE, COUNT_C1, rise + READY_LIMIT + 5e-6, stop, setup.netlist, en_fall=GLITCH_AT)
-    table = sim.run(setup, "glitch_count", body, GLITCH_VECTORS, includes=macro_includes(), minutes=20)
+    table = sim.run(setup, "glitch_count", body, GLITCH_VECTORS, includes=macro_includes())
     return judge_count(table, setup.vdd, vref)
 
 
@@ -184,7 +184,7 @@ def glitch_stop(setup, code):
     """en low for 100 ns across an osc rise in run. A first run finds that rise, a second places the pulse on it."""
     half, vref = setup.vdd / 2, setup.params.get("vref", 0.4)
     lead = glitch_body(code, RUN_STATE, vref - STOP_LEAD, 40e-6, f"stop when v(xmacro.osc) > {half:.6g}", setup.netlist)
-    table = sim.run(setup, "glitch_stop_lead", lead, GLITCH_VECTORS, includes=macro_includes(), minutes=20)
+    table = sim.run(setup, "glitch_stop_lead", lead, GLITCH_VECTORS, includes=macro_includes())
     rises = crossings(table["time"], table["v(xmacro.osc)"], half)
     if len(rises) == 0:
         raise WaveformError("osc never rose in the lead run of the stop glitch")
@@ -192,7 +192,7 @@ def glitch_stop(setup, code):
     stop = f"stop when v(ready) > {half:.6g} when time > {fall + GLITCH_LOW + 1e-6:.6g}"
     body = glitch_body(code, RUN_STATE, vref - STOP_LEAD, fall + GLITCH_LOW + READY_LIMIT + 5e-6, stop, setup.netlist,
                        en_fall=fall)
-    table = sim.run(setup, "glitch_stop", body, GLITCH_VECTORS, includes=macro_includes(), minutes=20)
+    table = sim.run(setup, "glitch_stop", body, GLITCH_VECTORS, includes=macro_includes())
     return judge_stop(table, setup.vdd, vref)
 
 
