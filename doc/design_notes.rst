@@ -117,6 +117,9 @@ Operating point of the core runs
 Core runs cut short at slow
    On the extracted core at the slow corner the first ramp after the operating point took a whole period (the first rise of osc at 46.9 us at code 40, where the period is 48.1 us), so a 190 us run held three rises where the fit needs four, and the trim and wake benches stopped. The core runs last 200 us at code 56 and above, scaled up by (95 + 56)/(95 + code) below it.
 
+Clock limit on a loaded machine
+   Each ngspice run of the command benches had a time-out of its own (15 minutes). With every bench of a sign-off running at once on 8 cores, and other runs beside it, a 224 us core run at the fast corner passed it and the trim and wake benches stopped at fast. The runs now have no clock limit of their own, and the bench time-out that signoff applies (45 minutes) stays as the outer bound.
+
 Drawn timing core
 -----------------
 
