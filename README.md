@@ -22,6 +22,18 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
+A run of `.ci/run` on a fresh clone (started 2026-12-20 08:04 UTC, one commit before the last change to tools/sim.py and tools/wake.py, with other simulations beside it) gave these trim-bench figures on the extracted timing core before its fast-corner runs stopped at a clock limit that has since been removed. The fast corner and the other benches of that run are not recorded here.
+
+| figure | tt | slow |
+|---|---|---|
+| trimmed code | 62 | 124 |
+| frequency error at the code | +0.061 % | +0.296 % |
+| supply sensitivity | 0.112 % | 0.064 % |
+| temperature drift, 0 to 70 C | 11.18 % | 10.73 % |
+| running power | 0.296 uW | 0.276 uW |
+| range, codes 0 to 127 (from the fit) | 20.28 to 45.35 kHz | 14.82 to 33.25 kHz |
+| CPU time of the bench | 1482 s | 1489 s |
+
 ## Pins
 
 | pin | direction | function |
