@@ -31,17 +31,17 @@ xload oscb osc vdda 0 sg13g2_inv_1
 * the latch starts parked and the stretch released, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd}
 .save v(osc) i(vdda) v(vdda)
-.tran 20n 95u
+.tran 20n 85u
 .control
 run
 meas tran supply_v find v(vdda) at=1u
 let half = supply_v/2
+meas tran rise1 when v(osc)=$&half rise=1
 meas tran rise2 when v(osc)=$&half rise=2
-meas tran rise3 when v(osc)=$&half rise=3
-meas tran high avg v(osc) from=$&rise2 to=$&rise3
-meas tran supply avg i(vdda) from=$&rise2 to=$&rise3
+meas tran high avg v(osc) from=$&rise1 to=$&rise2
+meas tran supply avg i(vdda) from=$&rise1 to=$&rise2
 let duty_pct = 100*high/supply_v
-let freq_khz = 1e-3/(rise3-rise2)
+let freq_khz = 1e-3/(rise2-rise1)
 let current_na = -1e9*supply
 print duty_pct freq_khz current_na
 rusage all

@@ -120,6 +120,9 @@ Core runs cut short at slow
 Clock limit on a loaded machine
    Each ngspice run of the command benches had a time-out of its own (15 minutes). With every bench of a sign-off running at once on 8 cores, and other runs beside it, a 224 us core run at the fast corner passed it and the trim and wake benches stopped at fast. The runs now have no clock limit of their own, and the bench time-out that signoff applies (45 minutes) stays as the outer bound.
 
+Duty-cycle run short of its third rise
+   The osc deck measured from the second rise of osc to the third in 95 us. On the extracted core at code 56 the mismatch samples ran from 31.5 to 36.8 kHz, and in 9 of 30 samples the third rise fell after 95 us, so the duty_cycle row had no value (CI trial and signoff sim osc at tt). The first period from the operating point is a full period: the duty from the first rise to the second agreed with the second to third within 0.003 % in four samples. The deck now measures from the first rise to the second and lasts 85 us, which holds a period up to 42 us.
+
 Drawn timing core
 -----------------
 

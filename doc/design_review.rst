@@ -172,7 +172,7 @@ Review of the revised plan
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
      - serious
-     - Ends of the trim range come from the fit, the osc deck is 95 us long, and the glitch cases run on short decks of their own beside the wake run.
+     - Ends of the trim range come from the fit, the osc deck is 85 us long, and the glitch cases run on short decks of their own beside the wake run.
      - CPU times of every bench and the CI wall time in the README
    * - V5
      - The port table gave cedtick_timing an rdy pin but steer, xdet and srlatch had none, so rdy would reach no device while LVS and the wake bench still passed.
