@@ -4,11 +4,12 @@ cedtick whole macro held in power-down, supply currents
 .include ../build/seq/cedtick_seq.spice
 
 * supplies, vref, and the pins through 1 kOhm, en held low
+* rst_n is low for the first microsecond as at power-on. held high from the start, the sequencer came out of the operating point in run with pd low
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vrefs vrefs 0 {vref}
 rrefs vrefs vref {rvref}
-vrst rsts 0 {vdd}
+vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rsts rst_n 1k
 ven ens 0 0
 ren ens en 1k

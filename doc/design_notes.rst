@@ -163,7 +163,10 @@ Metal1 notches and small areas in the redrawn detector
    Via pads on stubs ended 0.175 um from a pad of the same net (M1.b) in three places, and two strips were under 0.09 um2 (M1.d). Tracks were moved by 0.1 um and the strips lengthened.
 
 Power-down figures by block
-   A second copy of the core's blocks on supplies of their own split the power-down current by block (0.66 nA in vi_bias, 0.35 nA in idac, 1.80 nA in the timing core and 0.44 nA in the stretch at ff and 70 C, 3.25 nA in all). The first split counted the bench's osc load inverter in the timing block, and the copy later made the operating point of the pd deck fail at 27 C and 1.32 V at tt and slow, so it was taken out of the bench and the split is listed as open.
+   A second copy of the core's blocks in the pd deck, each on a supply of its own, made the operating point fail at 27 C and 1.32 V at tt and slow. The copy now runs in a deck of its own (pd_blocks). At ff and 70 C its blocks add to 3.23 nA, the same as the whole macro. At slow they add to 0.87 nA where the macro gives 1.58 nA: the macro's operating point is found by source stepping, the blocks' by gmin stepping, and the floating nodes of the parked idac and detectors settle up to 35 mV apart, which the 40 us transient does not erase. Both figures are under the limit.
+
+Sequencer state in the pd deck
+   The pd deck held rst_n high from the start. At slow, 27 C and 1.32 V the operating point failed, and with the stretch latch set by an initial condition the sequencer came out in run with pd low, so the deck measured 150 nA. rst_n is now low for the first microsecond, as at power-on, and the operating point converges at every corner.
 
 Power-down stretch
 ------------------

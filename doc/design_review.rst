@@ -182,8 +182,8 @@ Review of the revised plan
    * - V6
      - The power-down budget at fast was already missed (2.78 nA against 2 nA), and the revision adds always-on devices.
      - minor
-     - Every added always-on device is thick oxide. A split by block from a trial run is in the README; the pd bench prints the total only, because a second copy of the blocks broke its operating point.
-     - pd bench at three corners (total). The split by block is listed in signoff/pending (pd_blocks)
+     - Every added always-on device is thick oxide. The pd_blocks bench holds the core's blocks in power-down, each on a supply of its own, and prints each block's current against the 3 nA budget.
+     - pd bench (pd_current) and pd_blocks bench (stretch row pd_blocks) at three corners
    * - V7
      - With the first ramp held until rdy, ready comes near t_rdy + T/2 + 3T, about 165 us at slow, past the 155 us budget.
      - minor

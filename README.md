@@ -103,6 +103,7 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | wake | command, tools/wake.py | fits the code as trim does, then wakes the whole macro (core and synthesised sequencer at transistor level) from power-down at the corner's own supply and temperature for 520 us; beside it, two glitch decks from a running state drop en for 100 ns during count and across an osc rise in run | wake_ready, wake_settle, function_typical, function_corners, glitch_ready |
 | osc | deck, bench/osc.sp | core alone from a settled state at code 56, 85 us, first rise to second, 30 mismatch samples with fixed seeds | duty_cycle |
 | pd | deck, bench/pd.sp | whole macro with en low, vdda, vddd and vref currents averaged over 20 us of a transient | pd_current, sequencer_leakage |
+| pd_blocks | deck, bench/pd_blocks.sp | the core's blocks in power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
 | startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down | bias_startup |
 | stretch | deck, bench/stretch.sp | pd_stretch alone with its load, after pd pulses of 5 ns, 100 ns and 10 us | pd_stretch |
@@ -127,6 +128,6 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
 | detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 3.27 nA (trial run of the pd bench); a trial split gave 0.66 nA in vi_bias, 0.35 nA in idac, 1.80 nA in the timing core and 0.44 nA in the stretch | pd bench; the split from a trial run of the pd bench with a block copy, since taken out |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 3.22 nA; by block 0.68 nA in vi_bias, 0.35 nA in idac, 1.76 nA in the timing core and 0.44 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
 
 Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is missed at the fast corner.
