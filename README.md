@@ -130,4 +130,4 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
 | power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 3.22 nA; by block 0.68 nA in vi_bias, 0.35 nA in idac, 1.76 nA in the timing core and 0.44 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
 
-Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is missed at every corner (1.42, 1.59 and 2.03 nA at slow, tt and fast on the schematic, `signoff sim signoff/cedtick.toml pd`).
+Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is missed at every corner (1.42, 1.59 and 2.03 nA at slow, tt and fast, `signoff sim signoff/cedtick.toml pd`).
