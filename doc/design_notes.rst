@@ -60,6 +60,24 @@ Slow wake with the loop parked high
 Leakage figures from short transients
    Floating nodes in power-down charge at a few mV per microsecond, so a current averaged over a short window includes charging current. The power-down benches average after 20 us.
 
+Charge-current spread of 5%
+   The first mismatch run (30 fixed-seed samples at code 56) gave 4.9% sigma of the charge current. Split by ratio, xmd against xmr gave 4.7%, xmg against xmgr 3.8%, xmb against the idac units 1.4% and the OTA offset (2.6 mV) 0.65%. xmd and xmr now carry 50 nA each on rhigh legs of 0.16 V, xmg and xmgr each have a 0.2 V leg above a shared 0.06 V, xmb is 120 stacked pairs of the idac unit (240 um2 at 37.5 nA), and the OTA pair and load are 48 um2 a side. The spread is SPREAD_PCT% with the idac unchanged, and the mean moved from 93.6 nA to MEAN_NA nA.
+
+Shared width draw of an m group
+   The kit draws one width for a whole m group. With xmb as one group of 80 units the ratio to the idac spread by 1.45%, and as sixteen instances by 1.14% (100 samples each). xmb is drawn as twelve instances of each half of its pairs.
+
+Second operating point with the OTA load on a leg
+   With the OTA load on a leg of its own (13 MOhm), the operating point of some mismatch samples was a state with the tail, the mirror and the gain gate near vdda and 3.5 times the charge current. The tail source xmt is biased from vbp, so more replica current raised the tail current, which lifted the load leg and with it the gain gate. The load returns to the shared source, and the loop and mismatch benches suggest the running state with node sets. The price is a systematic offset of about -4 mV (1% of current) from the unequal drain voltages of xmn1 and xmn2.
+
+Phase margin with the larger OTA load
+   The 48 um2 load devices put a mirror pole near 100 kHz, and the margin at slow fell to 55 degrees. xcc is 1 pF, for 67 degrees at slow with the crossover at 21 kHz.
+
+Overshoot at wake
+   xmw, a thick PMOS, stops about a threshold above its gate, so at slow the gain gate was left near 0.75 V at wake. The OTA tail then slewed it down over 30 us, with the vbp line 65% above its final current and rtop at 0.65 V. The charge also left through xmsw, which at 1 um wide passed only tens of nanoamperes. A thick NMOS on wake_n (xmwl) now takes the gain gate to vref until wake_gate rises, and xmsw is 10 um wide. After a long power-down at slow the charge current now settles within 1% in 27 us instead of 39 us.
+
+rdy before the line had settled
+   The comparison trips with the vbp line at 80% of the current that the gain gate asks for, and while the loop overshoots it trips as soon as the line catches up. On a supply ramp with pd low the latch also powered up set, and rdy rose 4 us before the end of the ramp. The latch has 25 fF on each side, so it starts cleared, and rdy follows the set through an RC of about 6 us at slow (20 MOhm, 0.35 pF), by which time the line is within 1.4%. The idac output lags the line at wake by the fall of its own cascode bias (up to 20 us at slow), so the startup bench judges the line error at rdy on the detector units.
+
 Crossing detector
 -----------------
 
