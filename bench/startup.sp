@@ -45,7 +45,8 @@ crdy rdy 0 15f
 .save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids] v(rdy) v(vdda)
 
 .control
-tran 20n 800u
+* a 100 ns step limit, because at the fast corner the run stopped on a timestep too small in the long power-down
+tran 20n 800u 0 100n
 let iout = i(vramp)
 
 * final values of each window

@@ -118,9 +118,8 @@ xmys ready_sense pd_n ready_copy vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.1
 xmyc ready_sense pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ready latch, cleared by pd
-* xcq and xcqn start it cleared on a supply ramp, where pd may stay low
+* xcq starts it cleared on a supply ramp, where pd may stay low
 xcq ready_q vss cap_cmim w=4u l=4u $ 25 fF, ten times the node
-xcqn ready_qn vdda cap_cmim w=4u l=4u
 * set only once wake_gate and kick are high as well. at wake the copy follows the parked replica leg for the first microseconds, and on a supply ramp vbp lags vdda
 xmqp1 latch_mid pd vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmqp2 ready_q ready_qn latch_mid vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
