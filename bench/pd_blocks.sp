@@ -2,21 +2,22 @@ cedtick core blocks held in power-down, supply current of each block
 .include ../cells/cedtick_core.spice
 
 * blocks wired as in cedtick_core, each on a supply of its own, pd high through 1 kOhm
-vbias supply_bias 0 {vdd}
-vdac supply_dac 0 {vdd}
-vtiming supply_timing 0 {vdd}
-vstretch supply_stretch 0 {vdd}
-vload supply_load 0 {vdd}
-vrefs vrefs 0 {vref}
+* powered up from zero, as the pd deck is
+vbias supply_bias 0 pwl(0 0 10u {vdd})
+vdac supply_dac 0 pwl(0 0 10u {vdd})
+vtiming supply_timing 0 pwl(0 0 10u {vdd})
+vstretch supply_stretch 0 pwl(0 0 10u {vdd})
+vload supply_load 0 pwl(0 0 10u {vdd})
+vrefs vrefs 0 pwl(0 0 10u {vref})
 rrefs vrefs vref {rvref}
-vpd pd_source 0 {vdd}
+vpd pd_source 0 pwl(0 0 10u {vdd})
 rpd pd_source pd 1k
 vt0 trims0 0 0
 vt1 trims1 0 0
 vt2 trims2 0 0
-vt3 trims3 0 {vdd}
-vt4 trims4 0 {vdd}
-vt5 trims5 0 {vdd}
+vt3 trims3 0 pwl(0 0 10u {vdd})
+vt4 trims4 0 pwl(0 0 10u {vdd})
+vt5 trims5 0 pwl(0 0 10u {vdd})
 vt6 trims6 0 0
 rt0 trims0 trim0 1k
 rt1 trims1 trim1 1k
@@ -35,13 +36,13 @@ cwbp vbp supply_bias 60f
 cwrdy rdy 0 10f
 cwref vref 0 20f
 
-* currents from a transient, after the floating nodes have charged
+* currents at the end of a 1 ms transient, once the floating nodes have charged
 .save i(vbias) i(vdac) i(vtiming) i(vstretch)
-.tran 100n 40u 0 200n
-.meas tran ibias avg i(vbias) from=20u to=40u
-.meas tran idac avg i(vdac) from=20u to=40u
-.meas tran itiming avg i(vtiming) from=20u to=40u
-.meas tran istretch avg i(vstretch) from=20u to=40u
+.tran 1u 1m 0 1u
+.meas tran ibias avg i(vbias) from=900u to=1m
+.meas tran idac avg i(vdac) from=900u to=1m
+.meas tran itiming avg i(vtiming) from=900u to=1m
+.meas tran istretch avg i(vstretch) from=900u to=1m
 .meas tran ipd_bias_na param='-1e9*ibias'
 .meas tran ipd_dac_na param='-1e9*idac'
 .meas tran ipd_timing_na param='-1e9*itiming'

@@ -102,8 +102,8 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, then runs 1.08 V, 1.32 V, 0 C and 70 C at that code; the frequencies at codes 0 and 127 come from the fit | freq_trimmed, supply_sensitivity, temp_drift, run_power |
 | wake | command, tools/wake.py | fits the code as trim does, then wakes the whole macro (core and synthesised sequencer at transistor level) from power-down at the corner's own supply and temperature for 520 us; beside it, two glitch decks from a running state drop en for 100 ns during count and across an osc rise in run | wake_ready, wake_settle, function_typical, function_corners, glitch_ready |
 | osc | deck, bench/osc.sp | core alone from a settled state at code 56, 85 us, first rise to second, 30 mismatch samples with fixed seeds | duty_cycle |
-| pd | deck, bench/pd.sp | whole macro with en low, vdda, vddd and vref currents averaged over 20 us of a transient | pd_current, sequencer_leakage |
-| pd_blocks | deck, bench/pd_blocks.sp | the core's blocks in power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
+| pd | deck, bench/pd.sp | whole macro powered up from zero with rst_n low and en low, vdda, vddd and vref currents averaged over the last 100 us of 1 ms | pd_current, sequencer_leakage |
+| pd_blocks | deck, bench/pd_blocks.sp | the core's blocks powered up into power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
 | startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down, with the time of rdy and the line error at rdy | bias_startup |
 | current_mismatch | deck, bench/current_mismatch.sp | vi_bias and idac alone at code 56 with the detector units on vbp, 30 mismatch samples with fixed seeds | current_spread |
@@ -129,6 +129,6 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
 | detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 3.22 nA; by block 0.68 nA in vi_bias, 0.35 nA in idac, 1.76 nA in the timing core and 0.44 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.72 nA after power-up; by block 0.65 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.27 nA in the stretch. An operating point taken in power-down gave 3.55 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
 
-Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is missed at every corner (1.42, 1.59 and 2.03 nA at slow, tt and fast, `signoff sim signoff/cedtick.toml pd`).
+Over budget: the power-down current at fast is above the 3 nA design target (the limit of 5 nA is met), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and missed at tt and fast (0.96, 1.18 and 1.50 nA, `signoff sim signoff/cedtick.toml pd`).
