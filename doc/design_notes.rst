@@ -87,6 +87,15 @@ Timestep too small in the startup run at fast
 Operating point of the pd deck at 27 C
    With capacitors of 25 fF on both latch nodes and the 0.35 pF delay capacitor, the operating point of the whole macro in power-down at ff, 27 C and 1.32 V failed gmin and source stepping and stalled at vref, as in the first split by block. Leaving out any one of the three capacitors let it converge. The capacitor from ready_qn to vdda is left out, and the one on ready_q alone still starts the latch cleared on a ramp.
 
+Trim current DAC
+----------------
+
+Carries kicked vbp in the step bench
+   A step bench that held each code for 1 us and averaged its last 400 ns measured the binary idac at -3.2 LSB on the 63 to 64 carry at tt without mismatch, with five folds. A bit that turns off lets the drains of its units rise to the rail, the bit that turns on pulls its drains down, and both couple into vbp through the gate-drain capacitance of the units. The vbp line recovers over microseconds, so the bench measured the carry before it settled. The trim code is static in use, so monotonicity must be judged on settled currents.
+
+Segmented DAC, first attempt
+   Bits 2 to 6 were split into 31 equal segments of 4 units, each with its own thick cascode, a series and parallel decode of thick switches on the trim levels and a dual network that holds idle segments at the rail (371 instances against about 45). Over 30 samples at tt it had no fold and a smallest step of 0.60 LSB, with the current per code within 0.11% of the binary idac. It was not taken, for two reasons. The pd deck read 6.74 nA at ff and 70 C (limit 5 nA), because the simulator's rshunt of 1e12 ohm on each of about 2300 new inner nodes near vdda adds about 4 nA (2.54 nA without rshunt). The step bench also took about 6.5 CPU-minutes a sample, about 190 CPU-minutes for the 30 samples. Shared summing nodes, floating idle segments and bits drawn as series strings each gave negative steps on the way and were replaced as described.
+
 Crossing detector
 -----------------
 
