@@ -96,8 +96,8 @@ Cases from the second review
    * - D2
      - In power-down the starved nodes of the detectors float. When pd falls the latch and the output hold are released at once while the bias needs tens of microseconds, so both detector outputs may read low, q and qb both go high, osc rises with no C1 ramp, and the false edge counts as one of the four.
      - serious
-     - steer, xdet and srlatch take rdy and hold the capacitors clear, the detector outputs high (actively, not by leakage) and the latch parked until it rises. vi_bias raises rdy from a current comparison (five vbp units against one replica unit on the gain gate) held by a latch that pd clears, through an RC of about 6 us. After a power-down the vbp line is within 1.1% of its final current at rdy at every corner. From the zero-current state on a supply ramp with pd low, rdy rises at fast with the line 36% short.
-     - startup bench (rdy_us, rdy_error_pct), xdet_delay bench (false_low), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The supply-ramp case is listed in signoff/pending (rdy_on_ramp).
+     - Partly fixed. steer, xdet and srlatch take rdy and hold the capacitors clear, the detector outputs high (actively, not by leakage) and the latch parked until it rises. rdy is still an inverter of the stretched pd inside vi_bias, so the hold ends 2 us or more after pd falls and not when the bias is up.
+     - xdet_delay bench (false_low), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The current comparison is listed in signoff/pending (latch_release).
    * - D3
      - Supply sensitivity, drift and duty cycle must be met on the extracted core, but no subcircuit holds just the drawn blocks (steer, capbank, both detectors, latch), so the wiring between them is never extracted or simulated.
      - serious
@@ -139,8 +139,8 @@ Review of the first cut
    * - F5
      - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
      - serious
-     - Crossed corners are run outside CI and recorded. The charge-current spread is a row, and the reference resistor centres the slow and fast codes in the range.
-     - doc/crossed_corners.rst (make crossed, trim_code_room), current_mismatch bench (current_spread)
+     - Crossed corners are run outside CI and recorded. The charge-current spread over mismatch is still to become a row.
+     - doc/crossed_corners.rst (make crossed). The spread is listed in signoff/pending (current_spread)
 
 Review of the revised plan
 --------------------------
@@ -157,17 +157,17 @@ Review of the revised plan
    * - V1
      - A ready signal taken from the start-up's release rises at once, because the parked gain source releases it within tens of ns of pd falling, while vbp is still at vdda and no unit carries current. The other release node crosses mid-rail at 20 to 25% of the final current.
      - serious
-     - steer, xdet and srlatch wait for rdy, which a current comparison in vi_bias raises once the vbp line carries 80% of the current that the loop asks for.
-     - startup bench (rdy_us, rdy_error_pct), wake bench (c1_first)
+     - steer, xdet and srlatch wait for rdy. The current comparison that is to drive rdy is not built, and rdy is still an inverter of the stretched pd.
+     - wake bench (c1_first). The comparison is listed in signoff/pending (latch_release)
    * - V2
      - Every ratio of the V-to-I chain sat in weak inversion, for about 6% sigma of the charge current at a fixed code (5.1% measured over 16 samples). At slow a part 4.8% low cannot trim within 1% even at code 127, and at fast a part 8.4% high cannot at code 0.
      - serious
-     - xmr and xmd both carry 50 nA on equal 3.2 MOhm rhigh legs, xmg and xmgr sit on legs of their own above a small shared resistor, xmb is 120 stacked pairs of the idac unit in twelve instances a half, and the OTA pair and load grew to 48 um2 a side. 1.14% sigma over 30 samples, with the phase margin at 66.8 degrees and the settling at 63.5 us at slow. The reference resistor was then cut by 3.6% so that slow and fast trim with equal room.
-     - current_mismatch bench (current_spread row), loop and startup benches at three corners
+     - Not fixed. A first attempt with degenerated and grown ratio devices missed the loop's phase margin and the bias settling time at slow (doc/design_notes.rst).
+     - not covered yet, listed in signoff/pending (current_spread)
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious
-     - Not fixed. A segmented idac (31 segments of 4 units) was monotonic over 30 samples but raised the pd figure through the simulator's node shunt and cost about 190 CPU-minutes in its step bench, so it was not taken (doc/design_notes.rst).
+     - Not fixed. The units are to grow, or the upper bits to be split into equal segments decoded inside idac.
      - not covered yet, listed in signoff/pending (dac_monotonic)
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
