@@ -178,7 +178,7 @@ Power-down figures by block
    A second copy of the core's blocks in the pd deck, each on a supply of its own, made the operating point fail at 27 C and 1.32 V at tt and slow. The copy runs in a deck of its own (pd_blocks), and its blocks add to within 0.3% of the whole macro's figure at each corner.
 
 Operating point of the pd deck
-   The pd deck held rst_n high from the start, and at slow, 27 C and 1.32 V its operating point failed. With the latch of pd_stretch set by an initial condition, the sequencer came out of the operating point in run with pd low and the deck read 150 nA. With rst_n low for the first microsecond the deck converged until the ready latch went into vi_bias, after which it failed at slow and tt again, and node sets moved the failure from one corner to another. Where an operating point in power-down converged, it also found another state of the floating nodes: at slow the macro gave 1.58 nA and its blocks on supplies of their own 0.87 nA, with the parked idac and detector nodes up to 35 mV apart. Both decks now power up from zero (supplies, vref and trim pins ramp over 10 us, rst_n low until 20 us) and average from 900 us to 1 ms, when the floating nodes have charged. At ff and 70 C this gives 2.72 nA where the operating point gave 3.55 nA, and the current still falls by a few % between 600 us and 1 ms at ff and 27 C.
+   The pd deck held rst_n high from the start, and at slow, 27 C and 1.32 V its operating point failed. With the latch of pd_stretch set by an initial condition, the sequencer came out of the operating point in run with pd low and the deck read 150 nA. With rst_n low for the first microsecond the deck converged, until a trial vi_bias with a ready latch made it fail at slow and tt again, where node sets moved the failure from one corner to another. Where an operating point in power-down converged, it also found another state of the floating nodes: at slow the macro gave 1.58 nA and its blocks on supplies of their own 0.87 nA, with the parked idac and detector nodes up to 35 mV apart. Both decks now power up from zero (supplies, vref and trim pins ramp over 10 us, rst_n low until 20 us) and average from 900 us to 1 ms, when the floating nodes have charged. At ff and 70 C this gives 2.53 nA where the operating point gave 3.22 nA, and the current still falls by a few % between 600 us and 1 ms at ff and 27 C.
 
 Power-down stretch
 ------------------

@@ -128,6 +128,6 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
 | detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.72 nA after power-up; by block 0.65 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.27 nA in the stretch. An operating point taken in power-down gave 3.55 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.53 nA after power-up; by block 0.46 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.26 nA in the stretch. An operating point taken in power-down gave 3.22 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
 
-Over budget: the power-down current at fast meets the 3 nA design target after power-up but not from an operating point taken in power-down (the limit of 5 nA is met by both), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and missed at tt and fast (0.96, 1.18 and 1.50 nA, `signoff sim signoff/cedtick.toml pd`).
+Over budget: the power-down current at fast meets the 3 nA design target after power-up but not from an operating point taken in power-down (the limit of 5 nA is met by both), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and tt and missed at fast (0.79, 0.93 and 1.33 nA, `signoff sim signoff/cedtick.toml pd`).
