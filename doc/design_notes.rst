@@ -61,7 +61,7 @@ Leakage figures from short transients
    Floating nodes in power-down charge at a few mV per microsecond, so a current averaged over a short window includes charging current. The power-down benches average after 20 us.
 
 Degenerated V-to-I chain, second attempt
-   A split of the 5% charge-current spread by ratio (30 samples at code 56) gave 4.7% for xmd against xmr, 3.8% for xmg against xmgr, 1.4% for xmb against the idac units and 0.65% for the OTA offset. xmd and xmr then carried 50 nA each on equal 3.2 MOhm rhigh legs, xmg and xmgr had 0.2 V legs of their own above a shared 0.06 V resistor, xmb became 120 stacked pairs of the idac unit in twelve instances a half (as one m group of 80 units the shared width draw left 1.45%), the OTA pair and load grew to 48 um2 a side and xcc to 1 pF. With the idac unchanged the spread fell to 1.14%, with 66.8 degrees of margin and 63.5 us of settling at slow. A thick NMOS on wake_n took the gain gate to vref at wake, where the thick PMOS stopped near 0.75 V at slow and the vbp line overshot by 65% for 30 us. rdy came from five vbp units against one replica unit, held by a latch that pd clears and delayed by an RC of about 6 us, and the line was within 1.1% at rdy after a power-down at every corner (36% short on a supply ramp with pd low at fast). It was not taken, because the operating point of the core runs then failed gmin and source stepping and stalled at vref in about one run in ten (tt at 0 C, ff at 1.08 and 1.32 V among them), with node sets and initial conditions on the loop moving the failures between runs rather than removing them. Short core runs (3 us, the trim conditions at tt and ff) located the cause in the rdy delay, 20 MOhm of rhigh (6176 um long) into 0.35 pF: with the rdy circuit replaced by an inverter of pd, or with the delay made of five vbp units charging 50 fF through a thick switch, 30 of 30 runs converged, against 23 to 29 of 30 with the rhigh delay in any length tried.
+   A split of the 5% charge-current spread by ratio (30 samples at code 56) gave 4.7% for xmd against xmr, 3.8% for xmg against xmgr, 1.4% for xmb against the idac units and 0.65% for the OTA offset. xmd and xmr then carried 50 nA each on equal 3.2 MOhm rhigh legs, xmg and xmgr had 0.2 V legs of their own above a shared 0.06 V resistor, xmb became 120 stacked pairs of the idac unit in twelve instances a half (as one m group of 80 units the shared width draw left 1.45%), the OTA pair and load grew to 48 um2 a side and xcc to 1 pF. With the idac unchanged the spread fell to 1.14%, with 66.8 degrees of margin and 63.5 us of settling at slow. A thick NMOS on wake_n took the gain gate to vref at wake, where the thick PMOS stopped near 0.75 V at slow and the vbp line overshot by 65% for 30 us. rdy came from five vbp units against one replica unit, held by a latch that pd clears and delayed by an RC of about 6 us, and the line was within 1.1% at rdy after a power-down at every corner (36% short on a supply ramp with pd low at fast). It was not taken, because the operating point of the core runs then failed gmin and source stepping and stalled at vref in about one run in ten (tt at 0 C, ff at 1.08 and 1.32 V among them), with node sets and initial conditions on the loop moving the failures between runs rather than removing them. Short core runs (3 us, the trim conditions at tt and ff) located the cause in the rdy delay, 20 MOhm of rhigh (6176 um long) into 0.35 pF: with the rdy circuit replaced by an inverter of pd, or with the delay made of five vbp units charging 50 fF through a thick switch, 30 of 30 runs converged, against 23 to 29 of 30 with an rhigh delay of 6176 um or 618 um.
 
 Trim current DAC
 ----------------
