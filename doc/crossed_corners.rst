@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 07:24 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
+Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 13:29 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
 
 .. list-table::
    :header-rows: 1
@@ -33,19 +33,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.5791 nA
+     - 0.90938 nA
      - at most 5
      - met on the schematic
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     -  nA
+     - 0.79233 nA
      - at most 1
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 2.1649 nA
+     - 1.9637 nA
      - no limit
      - measured on the schematic (stretch)
    * - ss_cold_high
@@ -75,19 +75,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.5791 nA
+     - 0.90938 nA
      - at most 5
      - met on the schematic
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     -  nA
+     - 0.79233 nA
      - at most 1
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 2.1649 nA
+     - 1.9637 nA
      - no limit
      - measured on the schematic (stretch)
    * - ss_hot_low
@@ -117,19 +117,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 3.2246 nA
+     - 2.5316 nA
      - at most 5
      - met on the schematic
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 2.0336 nA
+     - 1.3292 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 90.175 nA
+     - 89.128 nA
      - no limit
      - measured on the schematic (stretch)
    * - ff_hot_low
@@ -159,19 +159,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 3.2246 nA
+     - 2.5316 nA
      - at most 5
      - met on the schematic
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 2.0336 nA
+     - 1.3292 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 90.175 nA
+     - 89.128 nA
      - no limit
      - measured on the schematic (stretch)
    * - ff_cold_high
@@ -201,19 +201,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.5791 nA
+     - 0.90934 nA
      - at most 5
      - met on the schematic
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     -  nA
+     - 0.79231 nA
      - at most 1
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 2.1649 nA
+     - 1.9637 nA
      - no limit
      - measured on the schematic (stretch)
    * - ss_bcs
@@ -243,19 +243,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 3.2246 nA
+     - 2.5315 nA
      - at most 5
      - met on the schematic
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 2.0336 nA
+     - 1.3291 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
-     - 90.175 nA
+     - 89.128 nA
      - no limit
      - measured on the schematic (stretch)
    * - ff_wcs
@@ -284,43 +284,73 @@ Each block's shortest bench was run once at the crossings of process, passives, 
      - met on the schematic
    * - ss_bcs
      - trim
-     - (no table)
-     -
-     - 
-     - bench did not run, see the log
+     - freq_trimmed
+     - -0.2986 %
+     - at least -1, at most 1
+     - met on the schematic
+   * - ss_bcs
+     - trim
+     - supply_sensitivity
+     - 0.0857 %
+     - at most 1
+     - met on the schematic
+   * - ss_bcs
+     - trim
+     - supply_sensitivity_stretch
+     - 0.0857 %
+     - at most 0.3
+     - met on the schematic (stretch)
+   * - ss_bcs
+     - trim
+     - temp_drift
+     - 10.688 %
+     - at most 15
+     - met on the schematic
+   * - ss_bcs
+     - trim
+     - run_power
+     - 0.338 uW
+     - at most 0.6
+     - met on the schematic
+   * - ss_bcs
+     - trim
+     - trim_code_room
+     - 10 code
+     - at least 3, at most 124
+     - met on the schematic
    * - ff_wcs
      - trim
      - freq_trimmed
-     -  %
+     - 0.1103 %
      - at least -1, at most 1
-     - not measured
+     - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity
-     -  %
+     - 0.1601 %
      - at most 1
-     - not measured
+     - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity_stretch
-     -  %
+     - 0.1601 %
      - at most 0.3
-     - not measured (stretch)
+     - met on the schematic (stretch)
    * - ff_wcs
      - trim
      - temp_drift
-     -  %
+     - 13.624 %
      - at most 15
-     - not measured
+     - met on the schematic
    * - ff_wcs
      - trim
      - run_power
-     -  uW
+     - 0.2864 uW
      - at most 0.6
-     - not measured
+     - met on the schematic
    * - ff_wcs
      - trim
      - trim_code_room
-     -  code
+     - 123 code
      - at least 3, at most 124
-     - not measured
+     - met on the schematic
