@@ -139,7 +139,7 @@ Review of the first cut
    * - F5
      - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
      - serious
-     - Crossed corners are run outside CI and recorded. The charge-current spread over mismatch is still to become a row.
+     - Crossed corners are run outside CI and recorded. At the crossings of passives against transistors the codes are 10 (ss, bcs) and 123 (ff, wcs), which leaves at least 3 codes at each end. The charge-current spread over mismatch is still to become a row.
      - doc/crossed_corners.rst (make crossed). The spread is listed in signoff/pending (current_spread)
 
 Review of the revised plan
@@ -157,17 +157,17 @@ Review of the revised plan
    * - V1
      - A ready signal taken from the start-up's release rises at once, because the parked gain source releases it within tens of ns of pd falling, while vbp is still at vdda and no unit carries current. The other release node crosses mid-rail at 20 to 25% of the final current.
      - serious
-     - steer, xdet and srlatch wait for rdy. The current comparison that is to drive rdy is not built, and rdy is still an inverter of the stretched pd.
+     - steer, xdet and srlatch wait for rdy. A current comparison that drives rdy was built with the second degenerated chain and not taken, so rdy is still an inverter of the stretched pd.
      - wake bench (c1_first). The comparison is listed in signoff/pending (latch_release)
    * - V2
      - Every ratio of the V-to-I chain sat in weak inversion, for about 6% sigma of the charge current at a fixed code (5.1% measured over 16 samples). At slow a part 4.8% low cannot trim within 1% even at code 127, and at fast a part 8.4% high cannot at code 0.
      - serious
-     - Not fixed. A first attempt with degenerated and grown ratio devices missed the loop's phase margin and the bias settling time at slow (doc/design_notes.rst).
+     - Not fixed. A first attempt with degenerated and grown ratio devices missed the loop's phase margin and the bias settling time at slow. A second met 1.14% sigma with the loop and settling rows at three corners, but its rdy delay made the operating point of the core runs fail (doc/design_notes.rst).
      - not covered yet, listed in signoff/pending (current_spread)
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious
-     - Not fixed. The units are to grow, or the upper bits to be split into equal segments decoded inside idac.
+     - Not fixed. A segmented idac (31 segments of 4 units) was monotonic over 30 samples, but raised the pd figure through the simulator's node shunt and cost about 190 CPU-minutes in its step bench (doc/design_notes.rst).
      - not covered yet, listed in signoff/pending (dac_monotonic)
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
