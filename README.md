@@ -22,17 +22,37 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-A run of `.ci/run` on a fresh clone (started 2026-12-20 08:04 UTC, one commit before the last change to tools/sim.py and tools/wake.py, with other simulations beside it) gave these trim-bench figures on the extracted timing core before its fast-corner runs stopped at a clock limit that has since been removed. The fast corner and the other benches of that run are not recorded here.
+The table below is from a run of `.ci/run` on a fresh clone of commit 'Crossed corners rerun on this revision' (2026-12-20, 13:48 to 14:16 UTC, 1638 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
 
-| figure | tt | slow |
-|---|---|---|
-| trimmed code | 62 | 124 |
-| frequency error at the code | +0.061 % | +0.296 % |
-| supply sensitivity | 0.112 % | 0.064 % |
-| temperature drift, 0 to 70 C | 11.18 % | 10.73 % |
-| running power | 0.296 uW | 0.276 uW |
-| range, codes 0 to 127 (from the fit) | 20.28 to 45.35 kHz | 14.82 to 33.25 kHz |
-| CPU time of the bench | 1482 s | 1489 s |
+| row | limit | unit | tt | slow | fast | from |
+|---|---|---|---|---|---|---|
+| freq_trimmed | at least -1, at most 1 | % | 0.061 | 0.2957 | -0.0585 | schematic |
+| supply_sensitivity | at most 1 | % | 0.1123 | 0.0635 | 0.1457 | schematic |
+| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.1123 | 0.0635 | 0.1457 | schematic |
+| temp_drift | at most 15 | % | 11.18 | 10.73 | 12.13 | schematic |
+| run_power | at most 0.6 | uW | 0.2959 | not run | not run | schematic |
+| pd_current | at most 5 | nA | 1.252 | 0.9094 | 2.532 | schematic |
+| pd_current_stretch (stretch) | at most 1 | nA | 0.9272 | 0.7923 | 1.329 | schematic |
+| sequencer_leakage (stretch) | none | nA | 14.66 | 1.964 | 89.13 | schematic |
+| wake_ready | at most 200 | us | 129.8 | 160.5 | 102.5 | schematic |
+| wake_settle | at most 1 | % | 0.0001148 | 0.002163 | 0.0001519 | schematic |
+| function_typical | at least -1, at most 1 | % | 0.1846 | not run | not run | schematic |
+| function_corners | at least 8 | periods | 11 | 9 | 13 | schematic |
+| duty_cycle | at least 45, at most 55 | % | 49.33 to 50.7 (30 samples) | not run | not run | schematic |
+| bias_loop_pm | at least 60 | deg | 90.1 | 85.67 | 104.8 | configured |
+| bias_startup | at most 100 | us | 47.23 | 70.83 | 26.3 | schematic |
+| model_agreement | at least -2, at most 2 | % | no value | not run | not run | - |
+| logic_bench | at most 0 | failures | no value | not run | not run | - |
+| logic_reset | at most 0 | outputs | 0 | not run | not run | configured |
+| logic_route | at most 0 | violations | no value | not run | not run | - |
+| logic_setup_slack | at least 0 | ns | no value | not run | not run | - |
+| logic_hold_slack | at least 0 | ns | no value | not run | not run | - |
+| pd_stretch (project) | at least 2 | us | 4.307 | 6.736 | 2.902 | schematic |
+| glitch_ready (project) | at most 200 | us | 124.1 | 144.4 | 108.9 | schematic |
+| pd_blocks (stretch) (project) | at most 3 | nA | 1.256 | 0.9133 | 2.536 | schematic |
+| timing_duty (project) | at least 45, at most 55 | % | 49.96 | 49.97 | 49.95 | layout |
+
+The trim bench fitted codes 62, 124 and 10 at tt, slow and fast, whose ranges run from 20.28 to 45.35 kHz, 14.82 to 33.25 kHz and 29.72 to 66.07 kHz over codes 0 to 127. The trim benches took 1000, 1000 and 1511 CPU-seconds and the wake benches 1308, 1311 and 1488, and each of the 30 osc samples about 113 s. At the crossed corners of passives against transistors the codes are 10 (ss devices, bcs passives) and 123 (ff devices, wcs passives), see doc/crossed_corners.rst.
 
 ## Pins
 
