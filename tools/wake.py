@@ -20,7 +20,7 @@ GLITCH_AT = 1e-6
 GLITCH_STEP = 200e-9
 READY_LIMIT = 200e-6
 COUNT_C1 = 0.2
-STOP_LEAD = 0.1
+STOP_C1_BELOW_VREF = 0.1
 FLOP = "sg13g2_dfrbpq_1"
 COUNT_STATE = {"ready": 0, "gate_open": 0, "rise_count_0": 0, "rise_count_1": 1}
 RUN_STATE = {"ready": 1, "gate_open": 1, "rise_count_0": 0, "rise_count_1": 0}
@@ -183,15 +183,16 @@ def glitch_count(setup, code):
 def glitch_stop(setup, code):
     """en low for 100 ns across an osc rise in run. A first run finds that rise, a second places the pulse on it."""
     half, vref = setup.vdd / 2, setup.params.get("vref", 0.4)
-    lead = glitch_body(code, RUN_STATE, vref - STOP_LEAD, 40e-6, f"stop when v(xmacro.osc) > {half:.6g}", setup.netlist)
-    table = sim.run(setup, "glitch_stop_lead", lead, GLITCH_VECTORS, includes=macro_includes())
+    search = glitch_body(code, RUN_STATE, vref - STOP_C1_BELOW_VREF, 40e-6, f"stop when v(xmacro.osc) > {half:.6g}",
+                         setup.netlist)
+    table = sim.run(setup, "glitch_stop_search", search, GLITCH_VECTORS, includes=macro_includes())
     rises = crossings(table["time"], table["v(xmacro.osc)"], half)
     if len(rises) == 0:
-        raise WaveformError("osc never rose in the lead run of the stop glitch")
+        raise WaveformError("osc never rose in the first run of the stop glitch")
     fall = float(rises[0]) - GLITCH_LOW / 2
     stop = f"stop when v(ready) > {half:.6g} when time > {fall + GLITCH_LOW + 1e-6:.6g}"
-    body = glitch_body(code, RUN_STATE, vref - STOP_LEAD, fall + GLITCH_LOW + READY_LIMIT + 5e-6, stop, setup.netlist,
-                       en_fall=fall)
+    body = glitch_body(code, RUN_STATE, vref - STOP_C1_BELOW_VREF, fall + GLITCH_LOW + READY_LIMIT + 5e-6, stop,
+                       setup.netlist, en_fall=fall)
     table = sim.run(setup, "glitch_stop", body, GLITCH_VECTORS, includes=macro_includes())
     return judge_stop(table, setup.vdd, vref)
 

@@ -133,7 +133,7 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 
 Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready and timing_duty are the project's own rows for the cases of the design reviews. The charge-current spread and the DAC monotonicity over mismatch have no bench yet and are listed in signoff/pending.
 
-The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, and the SPICE converter of the sequencer netlist.
+The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
 
 Three planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it. tests/faults/detector_d1_open.patch starts the metal4 column of d1 in the detector one channel low, which cuts the input pair's drains off the mirror load, and LVS of cedtick_timing must fail on it. The planted fault that moves a figure of the model, the model itself, the flow and the datasheet are listed in signoff/pending.
 
