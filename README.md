@@ -22,7 +22,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'Crossed corners rerun on this revision' (2026-12-20, 13:48 to 14:16 UTC, 1638 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
+The table below is from a run of `.ci/run` on a fresh clone of commit 'Crossed corners rerun on this revision' (2026-12-20, 13:48 to 14:16 UTC, 1638 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. A second run on commit 'pd_blocks wiring checked against cedtick_core' (14:48 to 15:15 UTC, 1611 s) gave the same verdicts. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
