@@ -14,6 +14,13 @@ xloop vdda 0 vref pd vbp rdy rtop sense vi_bias_loop
 xdacp dac_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=282 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdacp dac_p 0 0.5
 
+* zero current is an operating point as well, so the running state is suggested. the hints follow the corners through vdd
+.param shift={1.2-vdd}
+.nodeset v(rtop)=0.4 v(vbp)={vdd-0.216-0.6*shift} v(xloop.vgl)={vdd-0.456-0.54*shift} v(xloop.xd)={vdd-0.204} v(xloop.xr)={vdd-0.204}
+.nodeset v(xloop.loop_leg)={vdd-0.16} v(xloop.diode_leg)={vdd-0.16} v(xloop.gain_gate)={0.425+0.52*shift} v(xloop.mirror)={0.413+0.42*shift} v(xloop.tail)={0.619+0.56*shift}
+.nodeset v(xloop.gain_leg)=0.26 v(xloop.replica_leg)=0.26 v(xloop.gain_source)=0.06 v(xloop.xg)=0.383 v(xloop.xgr)=0.389
+.nodeset v(xloop.kick)={vdd} v(xloop.start)=0 v(xloop.wake_gate)={vdd} v(xloop.ready_q)={vdd} v(xloop.ready_qn)=0 v(rdy)={vdd}
+
 * injection
 vprobe rtop sense dc 0 ac 0
 iprobe 0 rtop dc 0 ac 0

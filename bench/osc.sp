@@ -28,8 +28,8 @@ rt6 trims6 trim6 1k
 xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 
-* the latch starts parked and the stretch released, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
-.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd}
+* the latch starts parked, the stretch released and rdy high, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
+.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd} v(xcore.xbias.xloop.ready_q)={vdd} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda) v(vdda)
 .tran 20n 85u
 .control

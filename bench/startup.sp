@@ -33,10 +33,20 @@ vramp ramp 0 0.2
 xdetp detector_p vbp vdda vdda sg13_lv_pmos w=0.5u l=2u m=60 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vdetp detector_p 0 0.4
 
-.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids]
+* rdy load, the thick inverters of steer, both xdet and srlatch with their wiring
+xrdyp1 rdy_load1 rdy vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdyn1 rdy_load1 rdy 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdyp2 rdy_load2 rdy vdda vdda sg13_hv_pmos w=0.3u l=0.45u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdyn2 rdy_load2 rdy 0 0 sg13_hv_nmos w=0.3u l=0.45u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdyp3 rdy_load3 rdy vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdyn3 rdy_load3 rdy 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+crdy rdy 0 15f
+
+.save i(vramp) i(vbias_supply) i(vdac_supply) i(vdetp) v(xbias.rtop) v(vref) @n.xbias.xloop.xmrc.nsg13_lv_pmos[ids] v(rdy) v(vdda)
 
 .control
-tran 20n 800u
+* a 100 ns step limit, because at the fast corner the run stopped on a timestep too small in the long power-down
+tran 20n 800u 0 100n
 let iout = i(vramp)
 
 * final values of each window
@@ -57,6 +67,38 @@ let settle[1] = last_long - 400u
 let settle[2] = last_pulse - 601.001u
 let settle_us = 1e6*vecmax(settle)
 print settle_us
+
+* rdy after the ramp and after each power-down
+meas tran supply_v find v(vdda) at=199u
+let half = supply_v/2
+meas tran rdy_ramp when v(rdy)=$&half rise=1 from=0 to=199u
+meas tran rdy_long when v(rdy)=$&half rise=1 from=400u to=599u
+meas tran rdy_pulse when v(rdy)=$&half rise=1 from=601u to=799u
+let ready = vector(3)
+let ready[0] = rdy_ramp - 10u
+let ready[1] = rdy_long - 400u
+let ready[2] = rdy_pulse - 601.001u
+let rdy_us = 1e6*vecmax(ready)
+print rdy_us
+meas tran rdy_pd_v max v(rdy) from=201u to=400u
+
+* error of the vbp line current when rdy rises, from the detector units
+let line = i(vdetp)
+meas tran line_ramp avg line from=190u to=199u
+meas tran line_long avg line from=590u to=599u
+meas tran line_pulse avg line from=790u to=799u
+let line_error_ramp = abs(line/line_ramp - 1)
+let line_error_long = abs(line/line_long - 1)
+let line_error_pulse = abs(line/line_pulse - 1)
+meas tran rdy_error_ramp find line_error_ramp at=$&rdy_ramp
+meas tran rdy_error_long find line_error_long at=$&rdy_long
+meas tran rdy_error_pulse find line_error_pulse at=$&rdy_pulse
+let rdy_error = vector(3)
+let rdy_error[0] = rdy_error_ramp
+let rdy_error[1] = rdy_error_long
+let rdy_error[2] = rdy_error_pulse
+let rdy_error_pct = 100*vecmax(rdy_error)
+print rdy_error_pct
 
 let offset = 1000*(v(xbias.rtop) - v(vref))
 meas tran offset_mv avg offset from=790u to=799u

@@ -160,7 +160,7 @@ xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
 .ic v({latch_node(netlist, "q0")})=0 v({latch_node(netlist, "qi")})={{vdd}} v(xmacro.xcore.xtiming.c1)={c1_start:.6g}
-+ v(xmacro.xcore.xstretch.s)=0 v(xmacro.xcore.xstretch.t)={{vdd}}
++ v(xmacro.xcore.xstretch.s)=0 v(xmacro.xcore.xstretch.t)={{vdd}} v(xmacro.xcore.xbias.xloop.ready_q)={{vdd}} v(xmacro.xcore.xbias.xloop.ready_qn)=0
 {sequencer_state(state)}
 .save {" ".join(GLITCH_VECTORS)}
 .tran 20n {end:.6g} 0 {GLITCH_STEP:.6g}

@@ -70,13 +70,13 @@ The trim bench fitted codes 62, 124 and 10 at tt, slow and fast, whose ranges ru
 
 ## Operation
 
-With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias is to raise rdy once the vbp line carries about 80% of the current that the loop asks for, and for now raises it as soon as pds falls (signoff/pending, latch_release). Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
+With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for, through a latch that pds clears and an RC of about 6 us. After a power-down the line is then within about 1% of its final current. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp, start-up, power-down clamps, and rdy (for now an inverter of the stretched pd, see signoff/pending) |
+| vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp, start-up, power-down clamps, and the rdy comparison and latch |
 | idac | cells/idac.spice | 95 fixed units plus binary-weighted bits on vbp, cascoded, with bit switches |
 | steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches, capacitors held clear in power-down and until rdy |
 | capbank | cells/capbank.spice | 2 x 8 unit cap_cmim of 16.55 um in a common-centroid array, 3.31 pF a side |
@@ -125,13 +125,14 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | pd | deck, bench/pd.sp | whole macro powered up from zero with rst_n low and en low, vdda, vddd and vref currents averaged over the last 100 us of 1 ms | pd_current, sequencer_leakage |
 | pd_blocks | deck, bench/pd_blocks.sp | the core's blocks powered up into power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
-| startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down | bias_startup |
+| startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down, with the time of rdy and the line error at rdy | bias_startup |
+| current_mismatch | deck, bench/current_mismatch.sp | vi_bias and idac alone at code 56 with the detector units on vbp, 30 mismatch samples with fixed seeds | current_spread |
 | stretch | deck, bench/stretch.sp | pd_stretch alone with its load, after pd pulses of 5 ns, 100 ns and 10 us | pd_stretch |
 | logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
 | xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation |
 | timing | deck, bench/timing.sp, signoff/cedtick_timing.toml | the extracted timing core alone, fed 95 nA through a PMOS mirror | timing_duty |
 
-Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready and timing_duty are the project's own rows for the cases of the design reviews. The charge-current spread and the DAC monotonicity over mismatch have no bench yet and are listed in signoff/pending.
+Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty and current_spread are the project's own rows. The DAC monotonicity over mismatch has no bench yet and is listed in signoff/pending.
 
 The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
 
