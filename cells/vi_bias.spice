@@ -136,9 +136,9 @@ xmun4 ready_qn ready_q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p p
 
 * rdy delay
 * the latch sets with the vbp line near 80 % of its current, and the line takes about two more time constants to come within 2 %. rdy follows the set through about 6 us of rc at the slow corner and falls at once with pd
-xmdp delay_top ready_qn vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrd delay_top delay vss rhigh w=0.5u l=6176u $ 20 Mohm
-xcd delay vss cap_cmim w=15u l=15u $ 0.35 pF
+xmdu delay_source vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ five vbp units, about 3 nA
+xmdp delay ready_qn delay_source vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcd delay vss cap_cmim w=6u l=6u $ 50 fF, about 10 us to the inverter threshold
 xmdn delay ready_qn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip delay_n delay vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmin delay_n delay vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
