@@ -10,16 +10,16 @@ xmpi pd_n pd vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u 
 xmni pd_n pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * reference resistor
-xr0 rtop r1 vss rhigh w=0.5u l=247u $ 10 x 800 kohm, 1360 ohm/sq on 0.42 um effective width
-xr1 r1 r2 vss rhigh w=0.5u l=247u
-xr2 r2 r3 vss rhigh w=0.5u l=247u
-xr3 r3 r4 vss rhigh w=0.5u l=247u
-xr4 r4 r5 vss rhigh w=0.5u l=247u
-xr5 r5 r6 vss rhigh w=0.5u l=247u
-xr6 r6 r7 vss rhigh w=0.5u l=247u
-xr7 r7 r8 vss rhigh w=0.5u l=247u
-xr8 r8 r9 vss rhigh w=0.5u l=247u
-xr9 r9 resistor_foot vss rhigh w=0.5u l=247u
+xr0 rtop r1 vss rhigh w=0.5u l=238.3u $ 10 x 772 kohm, 1360 ohm/sq on 0.42 um effective width. the value centres the trimmed codes of the slow and fast corners in the range
+xr1 r1 r2 vss rhigh w=0.5u l=238.3u
+xr2 r2 r3 vss rhigh w=0.5u l=238.3u
+xr3 r3 r4 vss rhigh w=0.5u l=238.3u
+xr4 r4 r5 vss rhigh w=0.5u l=238.3u
+xr5 r5 r6 vss rhigh w=0.5u l=238.3u
+xr6 r6 r7 vss rhigh w=0.5u l=238.3u
+xr7 r7 r8 vss rhigh w=0.5u l=238.3u
+xr8 r8 r9 vss rhigh w=0.5u l=238.3u
+xr9 r9 resistor_foot vss rhigh w=0.5u l=238.3u
 xmrf resistor_foot pd_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, about 60 uV at 50 nA
 
 * loop line
