@@ -114,7 +114,8 @@ xmct start pd_n vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.2
 xmyt ready_top pd rail vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmy ready_sense vbp ready_top vdda sg13_lv_pmos w=0.5u l=2u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 units, 3.1 nA when settled
 xmyn ready_copy gain_gate replica_leg vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit of the replica, 2.5 nA
-xmys ready_sense pd_n ready_copy vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmyk ready_cascode gain_gate ready_copy vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode as on the replica. without it the copy's drain followed vdda and took its extra current from the replica leg, 0.9 % of charge current over the supply range at slow
+xmys ready_sense pd_n ready_cascode vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmyc ready_sense pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ready latch, cleared by pd
@@ -135,7 +136,7 @@ xmun3 set_lower kick vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=
 xmun4 ready_qn ready_q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * rdy delay
-* the latch sets with the vbp line near 80 % of its current, and the line takes about two more time constants to come within 2 %. rdy follows the set through about 6 us of rc at the slow corner and falls at once with pd
+* the latch sets with the vbp line near 80 % of its current, and the line takes about two more time constants to come within 2 %. rdy follows the set once five vbp units have charged 50 fF to the inverter threshold, and falls at once with pd
 xmdu delay_source vbp rail vdda sg13_lv_pmos w=0.5u l=2u m=5 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ five vbp units, about 3 nA
 xmdp delay ready_qn delay_source vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcd delay vss cap_cmim w=6u l=6u $ 50 fF, about 10 us to the inverter threshold

@@ -76,7 +76,7 @@ Overshoot at wake
    xmw, a thick PMOS, stops about a threshold above its gate, so at slow the gain gate was left near 0.75 V at wake. The OTA tail then slewed it down over 30 us, with the vbp line 65% above its final current and rtop at 0.65 V. The charge also left through xmsw, which at 1 um wide passed only tens of nanoamperes. A thick NMOS on wake_n (xmwl) now takes the gain gate to vref until wake_gate rises, and xmsw is 10 um wide. After a long power-down at slow the charge current now settles within 1% in 27 us instead of 39 us.
 
 rdy before the line had settled
-   The comparison trips with the vbp line at 80% of the current that the gain gate asks for, and while the loop overshoots it trips as soon as the line catches up. On a supply ramp with pd low the latch also powered up set, and rdy rose 4 us before the end of the ramp. A 25 fF capacitor on ready_q starts the latch cleared, and rdy follows the set through an RC of about 6 us at slow (20 MOhm, 0.35 pF). After a power-down the line is then within 1.1% when rdy rises, and after a supply ramp within 1.4% at slow and 5.0% at tt. The idac output lags the line at wake by the fall of its own cascode bias (up to 20 us at slow), so the startup bench judges the line error at rdy on the detector units.
+   The comparison trips with the vbp line at 80% of the current that the gain gate asks for, and while the loop overshoots it trips as soon as the line catches up. On a supply ramp with pd low the latch also powered up set, and rdy rose 4 us before the end of the ramp. A 25 fF capacitor on ready_q starts the latch cleared, and rdy follows the set through a delay of five vbp units charging 50 fF through a thick switch, about 10 us from the set to the inverter threshold at 3 nA. After a power-down the line is then within 1.1% when rdy rises, and after a supply ramp within 1.4% at slow and 5.0% at tt. The idac output lags the line at wake by the fall of its own cascode bias (up to 20 us at slow), so the startup bench judges the line error at rdy on the detector units.
 
 rdy early on a supply ramp at the fast corner
    From the zero-current state on a supply ramp with pd low, the gain gate climbs slowly behind the start-up, the line tracks the rising demand, and at ff rdy rises 1.3 us after the ramp with the line 36% short of its final current. A clear from an RC on vdda (up to 60 us, 1 pF) stayed under the threshold of the thick devices on a 10 us ramp and did not hold the latch. The case needs the supply to come up with pd low, which the sequencer avoids by holding pd high until en, and it is left open.
@@ -87,8 +87,11 @@ Timestep too small in the startup run at fast
 Operating point of the pd deck at 27 C
    With capacitors of 25 fF on both latch nodes and the 0.35 pF delay capacitor, the operating point of the whole macro in power-down at ff, 27 C and 1.32 V failed gmin and source stepping and stalled at vref, as in the first split by block. Leaving out any one of the three capacitors let it converge. The capacitor from ready_qn to vdda is left out, and the one on ready_q alone still starts the latch cleared on a ramp.
 
-Degenerated V-to-I chain, second attempt
-   A split of the 5% charge-current spread by ratio (30 samples at code 56) gave 4.7% for xmd against xmr, 3.8% for xmg against xmgr, 1.4% for xmb against the idac units and 0.65% for the OTA offset. xmd and xmr then carried 50 nA each on equal 3.2 MOhm rhigh legs, xmg and xmgr had 0.2 V legs of their own above a shared 0.06 V resistor, xmb became 120 stacked pairs of the idac unit in twelve instances a half (as one m group of 80 units the shared width draw left 1.45%), the OTA pair and load grew to 48 um2 a side and xcc to 1 pF. With the idac unchanged the spread fell to 1.14%, with 66.8 degrees of margin and 63.5 us of settling at slow. A thick NMOS on wake_n took the gain gate to vref at wake, where the thick PMOS stopped near 0.75 V at slow and the vbp line overshot by 65% for 30 us. rdy came from five vbp units against one replica unit, held by a latch that pd clears and delayed by an RC of about 6 us, and the line was within 1.1% at rdy after a power-down at every corner (36% short on a supply ramp with pd low at fast). It was not taken, because the operating point of the core runs then failed gmin and source stepping and stalled at vref in about one run in ten (tt at 0 C, ff at 1.08 and 1.32 V among them), with node sets and initial conditions on the loop moving the failures between runs rather than removing them. Short core runs (3 us, the trim conditions at tt and ff) located the cause in the rdy delay, 20 MOhm of rhigh (6176 um long) into 0.35 pF: with the rdy circuit replaced by an inverter of pd, or with the delay made of five vbp units charging 50 fF through a thick switch, 30 of 30 runs converged, against 23 to 29 of 30 with an rhigh delay of 6176 um or 618 um.
+Supply sensitivity of the ready copy
+   With the degenerated chain the trim bench at slow gave 0.38% of supply sensitivity (0.064% with the first chain), and the stretch bound of 0.3% was missed. Operating points of vi_bias and idac at code 119 (ss, wcs passives, 27 C) showed the charge current falling by 0.91% from 1.08 to 1.32 V while the replica leg held its voltage within 0.05%. The ready copy (xmyn) shares the replica leg, and its drain followed vdda through the comparison node, so its extra current at high supply came out of the replica. A cascode on the copy like that of the replica (xmyk, gate on the gain gate) brings the change to 0.19%.
+
+Operating point of the core runs with an rhigh delay
+   The first rdy delay was an RC of 20 MOhm of rhigh (6176 um long) into 0.35 pF. With it the operating point of the core runs failed gmin and source stepping and stalled at vref in about one run in ten (trim at tt and 0 C, and at ff and 1.08 and 1.32 V among them), and node sets and initial conditions on the loop moved the failures between runs rather than removing them. Short core runs (3 us, the trim conditions at tt and ff) gave 23 to 29 converged runs of 30 with an rhigh delay of 6176 um or 618 um, and 30 of 30 with the rdy circuit replaced by an inverter of pd. The delay is now five vbp units charging 50 fF through a thick switch, which also converged in 30 of 30.
 
 Trim current DAC
 ----------------

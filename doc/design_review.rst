@@ -96,8 +96,8 @@ Cases from the second review
    * - D2
      - In power-down the starved nodes of the detectors float. When pd falls the latch and the output hold are released at once while the bias needs tens of microseconds, so both detector outputs may read low, q and qb both go high, osc rises with no C1 ramp, and the false edge counts as one of the four.
      - serious
-     - Partly fixed. steer, xdet and srlatch take rdy and hold the capacitors clear, the detector outputs high (actively, not by leakage) and the latch parked until it rises. rdy is still an inverter of the stretched pd inside vi_bias, so the hold ends 2 us or more after pd falls and not when the bias is up.
-     - xdet_delay bench (false_low), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). The current comparison is listed in signoff/pending (latch_release).
+     - steer, xdet and srlatch take rdy and hold the capacitors clear, the detector outputs high (actively, not by leakage) and the latch parked until it rises. vi_bias raises rdy from a current comparison once the vbp line carries 80% of the current the loop asks for, through a latch that pd clears.
+     - xdet_delay bench (false_low), startup bench (rdy_us, rdy_error_pct), wake bench (fails unless C1 ramps first and osc rises only after it, at three corners). rdy on a supply ramp with pd low is listed in signoff/pending (rdy_on_ramp).
    * - D3
      - Supply sensitivity, drift and duty cycle must be met on the extracted core, but no subcircuit holds just the drawn blocks (steer, capbank, both detectors, latch), so the wiring between them is never extracted or simulated.
      - serious
@@ -157,13 +157,13 @@ Review of the revised plan
    * - V1
      - A ready signal taken from the start-up's release rises at once, because the parked gain source releases it within tens of ns of pd falling, while vbp is still at vdda and no unit carries current. The other release node crosses mid-rail at 20 to 25% of the final current.
      - serious
-     - steer, xdet and srlatch wait for rdy. A current comparison that drives rdy was built with the second degenerated chain and not taken, so rdy is still an inverter of the stretched pd.
-     - wake bench (c1_first). The comparison is listed in signoff/pending (latch_release)
+     - steer, xdet and srlatch wait for rdy, which comes from five vbp units against one replica unit and is held by a latch that pd clears.
+     - startup bench (rdy_us, rdy_error_pct at three corners), wake bench (c1_first)
    * - V2
      - Every ratio of the V-to-I chain sat in weak inversion, for about 6% sigma of the charge current at a fixed code (5.1% measured over 16 samples). At slow a part 4.8% low cannot trim within 1% even at code 127, and at fast a part 8.4% high cannot at code 0.
      - serious
-     - Not fixed. A first attempt with degenerated and grown ratio devices missed the loop's phase margin and the bias settling time at slow. A second met 1.14% sigma with the loop and settling rows at three corners, but its rdy delay made the operating point of the core runs fail (doc/design_notes.rst).
-     - not covered yet, listed in signoff/pending (current_spread)
+     - The ratio devices are degenerated with rhigh legs in the ratio of their currents, xmb is 120 stacked pairs of the idac unit drawn as separate instances, and the OTA pair and load are 48 um2 a side (doc/design_notes.rst).
+     - current_mismatch bench (current_spread row, 30 samples)
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious

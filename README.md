@@ -70,7 +70,7 @@ The trim bench fitted codes 62, 124 and 10 at tt, slow and fast, whose ranges ru
 
 ## Operation
 
-With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for, through a latch that pds clears and an RC of about 6 us. After a power-down the line is then within about 1% of its final current. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
+With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for, through a latch that pds clears and a delay of five vbp units charging 50 fF. After a power-down the line is then within about 1% of its final current. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
 
 ## Blocks
 
