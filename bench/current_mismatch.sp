@@ -1,4 +1,4 @@
-cedtick charge current at code 56, vi_bias and idac alone
+cedtick charge current at code 58, vi_bias and idac alone
 .include ../cells/vi_bias.spice
 .include ../cells/idac.spice
 .param vdd=1.2 vref=0.4 rvref=100e3
@@ -10,13 +10,13 @@ rreference vref_source vref {rvref}
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
-* code 56
+* code 58, the trimmed code at tt
 rt6 trim6 0 1k
 rt5 trim5 vdda 1k
 rt4 trim4 vdda 1k
 rt3 trim3 vdda 1k
 rt2 trim2 0 1k
-rt1 trim1 0 1k
+rt1 trim1 vdda 1k
 rt0 trim0 0 1k
 
 xbias vdda 0 vref pd vbp rdy vi_bias

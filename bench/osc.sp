@@ -1,5 +1,5 @@
 cedtick core alone, duty cycle and frequency at one code
-.param code=56
+.param code=58
 .include ../cells/cedtick_core.spice
 
 * supplies and vref through its source resistance

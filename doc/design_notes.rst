@@ -90,6 +90,9 @@ Operating point of the pd deck at 27 C
 Supply sensitivity of the ready copy
    With the degenerated chain the trim bench at slow gave 0.38% of supply sensitivity (0.064% with the first chain), and the stretch bound of 0.3% was missed. Operating points of vi_bias and idac at code 119 (ss, wcs passives, 27 C) showed the charge current falling by 0.91% from 1.08 to 1.32 V while the replica leg held its voltage within 0.05%. The ready copy (xmyn) shares the replica leg, and its drain followed vdda through the comparison node, so its extra current at high supply came out of the replica. A cascode on the copy like that of the replica (xmyk, gate on the gain gate) brings the change to 0.19%.
 
+Operating point of the wake deck in power-down
+   With the degenerated chain and the delay of vbp units, the wake deck at slow (0 C, 1.08 V) failed its operating point in power-down with the macro's nodes at NaN, through gmin and source stepping. Splitting the long rhigh legs into segments of 247 um did not help, and leaving out any one of the 25 fF latch capacitor, the 50 fF delay capacitor or the cascode of the ready copy let it converge, so the failure followed no device. The wake deck now powers the macro up from zero with rst_n low, as the pd deck does, raises en at 40 us and runs to 550 us. At slow it gave ready at 146.4 us and 10 clean periods (signoff sim wake at slow).
+
 Operating point of the core runs with an rhigh delay
    The first rdy delay was an RC of 20 MOhm of rhigh (6176 um long) into 0.35 pF. With it the operating point of the core runs failed gmin and source stepping and stalled at vref in about one run in ten (trim at tt and 0 C, and at ff and 1.08 and 1.32 V among them), and node sets and initial conditions on the loop moved the failures between runs rather than removing them. Short core runs (3 us, the trim conditions at tt and ff) gave 23 to 29 converged runs of 30 with an rhigh delay of 6176 um or 618 um, and 30 of 30 with the rdy circuit replaced by an inverter of pd. The delay is now five vbp units charging 50 fF through a thick switch, which also converged in 30 of 30.
 

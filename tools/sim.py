@@ -134,13 +134,14 @@ def stdcells():
     return STDCELLS.format(pdk=os.environ["PDK_ROOT"])
 
 
-def trim_sources(code, supply="vdda"):
-    """Trim pins driven from the supply rail through 1 kOhm, as a register output would."""
+def trim_sources(code, supply="vdda", ramp=None):
+    """Trim pins driven from the supply rail through 1 kOhm, as a register output would, rising with it on a ramp."""
     if not 0 <= code <= 127 or int(code) != code:
         raise SimulationError(f"trim code {code} is not a 7-bit code")
+    high = f"pwl(0 0 {ramp:.6g} {{vdd}})" if ramp else "{vdd}"
     lines = []
     for bit in range(7):
-        level = f"{{vdd}}" if (int(code) >> bit) & 1 else "0"
+        level = high if (int(code) >> bit) & 1 else "0"
         lines.append(f"vt{bit} trims{bit} 0 {level}")
         lines.append(f"rt{bit} trims{bit} trim{bit} 1k")
     return "\n".join(lines)

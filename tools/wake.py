@@ -11,8 +11,10 @@ from tools import sim  # noqa: E402
 from tools.core import TARGET_HZ, fit_code  # noqa: E402
 from tools.waveform import WaveformError, crossings  # noqa: E402
 
-ENABLE_AT = 10e-6
-STOP = 520e-6
+RAMP = 10e-6
+RESET_UNTIL = 20e-6
+ENABLE_AT = 40e-6
+STOP = 550e-6
 CLEAN_PCT = 1.0
 
 GLITCH_LOW = 100e-9
@@ -29,16 +31,18 @@ GLITCH_VECTORS = ["v(en)", "v(ready)", "v(xmacro.osc)", "v(xmacro.pd)", "v(xmacr
 
 
 def macro_body(code, stop=STOP, enable_at=ENABLE_AT):
+    # powered up from zero with rst_n low, as at power-on, because an operating point taken in power-down failed at
+    # some corners
     return f"""
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vdd}}
-vrefs vrefs 0 {{vref}}
+vdda vdda 0 pwl(0 0 {RAMP:.6g} {{vdd}})
+vddd vddd 0 pwl(0 0 {RAMP:.6g} {{vdd}})
+vrefs vrefs 0 pwl(0 0 {RAMP:.6g} {{vref}})
 rrefs vrefs vref {{rvref}}
-vrst rsts 0 pwl(0 0 2u 0 2.002u {{vdd}})
+vrst rsts 0 pwl(0 0 {RESET_UNTIL:.6g} 0 {RESET_UNTIL + 2e-9:.6g} {{vdd}})
 rrst rsts rst_n 1k
 ven ens 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 2e-9:.6g} {{vdd}})
 ren ens en 1k
-{sim.trim_sources(code)}
+{sim.trim_sources(code, ramp=RAMP)}
 xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready clk_out cedtick
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
