@@ -30,18 +30,20 @@ xmn20 n1 d1 m20 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmn21 m20 d1 m21 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn22 m21 d1 m22 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn23 m22 d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn3 n1 hold vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ holds n1 low until run
+xmn3 n1 hold vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds n1 low until run, thick because hold sits at vdda through the power-down
 
 * starved inverter
 * Every starving source is a pmos on vbp, because an nmos unit leaks more than I_u at ff 70 C
 * and would neither mirror nor switch off there.
 * The starving source sits on vdda, not vddh, so that the x2 preset has no path back into vddh in power-down.
+* xmpw, xmns and xmpx are thick oxide. In power-down x2 and p1 sit at vdda over n1 and run at vss, and a thin gate
+* there tunnels about 30 pA at ff 27 C, while a thin xmns let the stack leak 54 pA.
 xmps p1 vbp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about 26 nA, lifts x2 within 100 ns after the reset
-xmpw x2 n1 p1 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpw x2 n1 p1 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starved, so its higher threshold only delays the lift of x2 after the reset
 xmnc x2 tail s2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode on the tail node, which sits near vref + vsg whatever vdda is
 xmnw s2 n1 s3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trip is its vgs at the starving current, under 0.5 V at ss 0 C
-xmns s3 run vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third device in the stack, cuts the preset current until run
-xmpx x2 run vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds x2 high until run
+xmns s3 run vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third device in the stack, cuts the preset current until run
+xmpx x2 run vdda vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds x2 high until run
 
 * regeneration into n1
 xmpg p5 vbp vddh vddh sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units, must stay below the tail so n1 can recover
@@ -53,8 +55,9 @@ xmp3 a x2 p3 vddh sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn4 a x2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * output nand with run
-xmp6 out_n a vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up bounds the crowbar while a rises, still a 5 ns edge into the latch
-xmp7 out_n run vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmn6 out_n a n6 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmn7 n6 run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* thick oxide, because a and run sit at vss in power-down, where the thin pull-ups tunnelled 60 pA each at ff 27 C
+xmp6 out_n a vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the thick threshold cuts it off early as a rises, which bounds the crowbar
+xmp7 out_n run vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn6 out_n a n6 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shares its diffusion with xmn7, so it is thick as well
+xmn7 n6 run vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends

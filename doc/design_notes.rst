@@ -21,6 +21,9 @@ Timestep too small at the slow corner
 Trim bench past its time-out
    In the first CI run the trim bench at the fast corner had not finished after 20 minutes, because its nine core runs ran one after another on a loaded machine. The independent runs now go three at a time and the time-out is 45 minutes.
 
+Simulator shunt in the power-down figures
+   The rshunt of 1e12 ohm that every run sets also reaches the inner nodes of the kit's PSP devices, up to five on a thick-oxide device (source, drain, gate and two bulk nodes) and fewer on a thin one. Each node at vdda adds 1.32 pA at 1.32 V, so every thick PMOS that stays powered in power-down costs 3 to 7 pA whatever its leakage. With the detectors on thick oxide, a copy of the pd_blocks deck without rshunt gave 0.18 nA at ff and 27 C against 0.89 nA with it, and the 0.18 nA of pd_stretch is nearly all shunt. Further cuts in the power-down figure must therefore come from fewer devices and nodes held at vdda rather than from longer or thicker devices.
+
 Thin-oxide NMOS leakage at the fast corner
    A thin-oxide NMOS leaks 1 to 4 nA at zero gate voltage at ff and 70 C, whatever its length (most near l=0.5u). Every device that stays powered in power-down (latch, pd inverters, clamps) and the reset switches on c1 and c2 are thick oxide, and the NMOS bias unit on vbn is an sg13_hv_nmos.
 
@@ -95,6 +98,24 @@ Power-down paths
 
 Early trip at the fast corner
    A short regenerative device leaked into the first-stage output and made the fast corner trip early, so the delay moved the wrong way with slope. It is 0.5 um long.
+
+Gate tunnelling in power-down
+   The macro drew 1.33 nA in power-down at ff, 27 C and 1.32 V, over the 1 nA stretch bound, and 0.72 nA of it was in the timing core (`signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast --at temp=27`). The terminal currents of every device, saved from a copy of the pd_blocks deck on the schematic, put most of it in the detectors, where thin gates sat across the whole supply. The figures below are for one detector.
+
+   ==========================  ===========================================  =======
+   devices                     state and mechanism                          current
+   ==========================  ===========================================  =======
+   xmp6, xmp7                  thin pull-ups, gates on a and run at vss,    61 pA
+                               channel at vdda, gate tunnelling             each
+   xmpx, xmpw                  thin, gates on run and n1 at vss, x2 and p1  32 pA
+                               at vdda, gate tunnelling                     each
+   xmnc, xmnw, xmns            thin stack under x2, subthreshold            54 pA
+   xmn6, xmn7                  thin stack under out_n, subthreshold         12 pA
+   xmn3, xmn4                  thin gates on hold and x2 at vdda, gate      6 pA
+                               tunnelling                                   each
+   ==========================  ===========================================  =======
+
+   xmpx, xmpw, xmns, xmp6, xmp7, xmn6, xmn7 and xmn3 are now thick oxide (xmn6 because it shares its diffusion with xmn7). In the layout the thick pull-ups stand 0.95 um clear of the thin starving source, because the pmosHV PCell draws its oxide and well 0.62 um beyond the diffusion, and xmns is drawn as a device of its own left of the NAND with s3 bridged under the middle row. The timing core then draws 0.27 nA at ff and 27 C and 0.40 nA at 70 C, and the macro 0.89 nA and 1.36 nA. The crossing delay at the code-64 slope moved from 0.883 to 0.885 us at tt (xdet_delay, schematic), and the drawn core alone runs 0.27 % slower at each corner (32.11 against 32.20 kHz at tt, `signoff run signoff/cedtick_timing.toml`), mostly from 0.4 fF more wiring on n1. Over 30 mismatch samples at tt the duty cycle of the core stays within 49.19 to 50.89 % (`signoff sim signoff/cedtick.toml osc --corner tt`), and the two glitch decks of the wake bench, run alone on the extraction at codes 62, 124 and 10, give ready 124.4, 144.9 and 109.2 us after the last rising en at tt, slow and fast with the first ramp on c1. The trim and wake benches were not rerun for this change. Note that each detector tail still tunnels 36 pA from the vbp line, which vi_bias parks at vdda while the tail sits at 0.19 V. That current is counted in vi_bias.
 
 Wake sequencer
 --------------

@@ -338,12 +338,15 @@ def xdet():
     block.cover("thickox", [header, rdy_p, run_p, hold_p])
     tap_a = block.place("ntap1", hold_p.activ.right + 0.9, high + 0.61)
     source = block.place("pmos", tap_a.activ.right + 0.75, high, 8.0, 0.5, 4)
-    nand_p = block.place("pmos", source.activ.right + 0.6, high, 0.3, 2.0, 2)
-    starved_p = block.place("pmos", nand_p.activ.right + 0.6, high, 1.0, 0.13, 2)
+    # the nand pull-ups and the x2 preset are thick. the pcell's oxide and well reach 0.62 um past its diffusion,
+    # so the pair stands 0.95 um clear of the thin starving source and the vddh island moves out to keep its well spacing.
+    nand_p = block.place("pmosHV", source.activ.right + 0.95, high, 0.6, 0.45, 2)
+    starved_p = block.place("pmosHV", nand_p.activ.right + 0.75, high, 1.0, 0.45, 2)
+    block.cover("thickox", [nand_p, starved_p])
     vdda_part = [header, rdy_p, run_p, hold_p, tap_a, source, nand_p, starved_p]
 
     # top row, vddh island
-    pull_up = block.place("pmos", starved_p.activ.right + 2.45, high, 0.3, 0.13)
+    pull_up = block.place("pmos", starved_p.activ.right + 2.75, high, 0.3, 0.13)
     regen = block.place("pmos", pull_up.activ.right + 0.6, high, 0.5, 0.5)
     regen_source = block.place("pmos", regen.activ.right + 0.6, high, 4.0, 2.0, 2)
     pull_source = block.place("pmos", regen_source.activ.right + 0.6, high, 8.0, 0.5, 4)
@@ -363,11 +366,15 @@ def xdet():
     hold_n = block.place("nmosHV", hold_p.activ.left, low + 2.0, 0.3, 0.45, top=True)
     block.cover("thickox", [rdy_n, run_n, hold_n])
     tap_s = block.place("ptap1", header.activ.center().x - 0.39, low + 0.61, 0.78)
-    cascode = block.place("nmos", starved_p.activ.left, low, 1.0, 0.13)
-    stack = block.place("nmos", cascode.activ.left - 1.92, low, 4.0, 0.13, 2)
-    nand_n = block.place("nmos", stack.activ.left - 1.92, low + 2.0, 0.6, 0.13, 2, top=True)
+    # the nand sits under its pull-ups, and the thick foot of the stack moves to its left
+    cascode = block.place("nmos", starved_p.strips[1] - 0.66, low, 1.0, 0.13)
+    stack = block.place("nmos", cascode.activ.left - 1.41, low, 2.0, 0.13)
+    nand_n = block.place("nmosHV", nand_p.activ.left - 0.95, low + 2.0, 0.6, 0.45, 2, top=True)
+    foot = block.place("nmosHV", nand_n.activ.left - 1.73, low, 2.0, 0.45)
+    block.cover("thickox", [foot, nand_n])
     second = block.place("nmos", cascode.activ.right + 0.6, low + 2.0, 0.15, 0.13, top=True)
-    reset = block.place("nmos", second.activ.right + 0.6, low, 0.15, 0.13)
+    reset = block.place("nmosHV", second.activ.right + 0.6, low, 0.3, 0.45)
+    block.cover("thickox", [reset])
     mirror = block.place("nmos", regen.strips[0] - 0.15, low, 16.0, 0.13, 8)
     tap_m = block.place("ptap1", mirror.activ.right + 0.6, low + 0.61, 0.78)
 
@@ -393,7 +400,7 @@ def xdet():
     for device, index in ((run_n, 0), (run_n, 2), (hold_n, 0), (rdy_n, 0), (nand_n, 0), (second, 1)):
         block.stub(device, index, rails["middle"])
         block.stack(device.strips[index], rails["middle"])
-    for device, index in ((stack, 0), (mirror, 4), (tap_s, 0), (tap_m, 0)):
+    for device, index in ((foot, 0), (mirror, 4), (tap_s, 0), (tap_m, 0)):
         block.stack(device.strips[index], rails["middle"])
     block.stub(reset, 0, low - 0.3)
     via(block.cell, "via1", reset.strips[0], reset.activ.center().y)
@@ -463,8 +470,10 @@ def xdet():
     block.path("m1", [(mirror.strips[0], 3.3), (mirror.strips[0], high + 0.25)])
 
     # stack sources bridged under the middle row
-    block.path("m1", [(stack.strips[2], stack.activ.center().y), (stack.strips[2], low - 0.33),
+    block.path("m1", [(stack.strips[1], stack.activ.center().y), (stack.strips[1], low - 0.33),
                       (cascode.strips[0], low - 0.33), (cascode.strips[0], cascode.activ.center().y)])
+    block.path("m1", [(foot.strips[1], foot.activ.center().y), (foot.strips[1], low - 0.33),
+                      (stack.strips[0], low - 0.33), (stack.strips[0], stack.activ.center().y)])
 
     # channel between the middle and top rows
     # x2 shares its level with run, which ends short of it, so that x2 runs beside no node that moves against it.
@@ -491,13 +500,13 @@ def xdet():
     # n1
     x, y = block.contact(starved_p, (1,), "bottom", starved_p.strips[2])
     drop(x, y, 4)
-    x, y = block.contact(stack, (1,), "top")
+    x, y = block.contact(stack, (0,), "top")
     drop(x, y, 4)
     via(block.cell, "via1", mirror.strips[0], levels[4], "vh")
     run(4, x, mirror.strips[0])
 
     # a
-    x, y = block.contact(nand_n, (1,), "top", nand_p.fingers[1].center().x - 0.06)
+    x, y = block.contact(nand_n, (1,), "top", nand_p.fingers[1].center().x + 0.04)
     block.contact(nand_p, (1,), "bottom")
     block.path("m1", [(x, y), (x, top_pads)])
     via(block.cell, "via1", x, levels[3], "vh")
@@ -516,11 +525,11 @@ def xdet():
     block.contact(hold_p, (0,), "bottom")
     block.path("m1", [(x, y), (x, top_pads)])
     via(block.cell, "via1", x, levels[1], "vh")
-    x, y = block.contact(nand_p, (0,), "bottom")
+    x, y = block.contact(nand_p, (0,), "bottom", nand_p.fingers[0].center().x - 0.06)
     drop(x, y, 1)
     x, y = block.contact(nand_n, (0,), "top", nand_n.strips[0])
     drop(x, y, 1)
-    x, y = block.contact(stack, (0,), "top")
+    x, y = block.contact(foot, (0,), "top")
     drop(x, y, 1)
     x, y = block.contact(starved_p, (0,), "bottom", starved_p.activ.left - 0.28)
     drop(x, y, 1)

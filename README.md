@@ -80,7 +80,7 @@ With en low the sequencer holds pd high. pd_stretch passes pd on to the core at 
 | idac | cells/idac.spice | 95 fixed units plus binary-weighted bits on vbp, cascoded, with bit switches |
 | steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches, capacitors held clear in power-down and until rdy |
 | capbank | cells/capbank.spice | 2 x 8 unit cap_cmim of 16.55 um in a common-centroid array, 3.31 pF a side |
-| xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down and until rdy |
+| xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down and until rdy by thick-oxide devices |
 | srlatch | cells/srlatch.spice | thick-oxide NAND latch, parked in power-down and until rdy, buffers for q, qb and osc |
 | cedtick_timing | cells/cedtick_timing.spice, layout/cedtick_timing.py | steer, capbank, both xdet and srlatch, the drawn core |
 | pd_stretch | cells/pd_stretch.spice | thick-oxide latch and rhigh-cap_cmim timer that hold the core in power-down for at least 2 us after pd falls |
@@ -144,10 +144,11 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | quantity | budget | measured | source |
 |---|---|---|---|
 | c1 and c2 wiring of the drawn core | about 25 fF estimated before drawing | 86.9 fF each (capacitor array collection lines) | extraction in `signoff run signoff/cedtick_timing.toml` |
-| detector inner nodes n1, x2, a, d1 | 2 fF estimated before drawing | 4.66, 3.82, 3.21, 3.06 fF | same run |
-| drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
-| detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
+| detector inner nodes n1, x2, a, d1 | 2 fF estimated before drawing | 5.05, 3.78, 3.44, 3.05 fF | same run |
+| drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.11 / 29.29 / 36.52 kHz, duty 49.95 to 49.97 % | timing row, same run |
+| detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.885 us (1.055 us at code 0, 0.791 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.53 nA after power-up; by block 0.46 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.26 nA in the stretch. An operating point taken in power-down gave 3.22 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 1.36 nA after power-up; by block 0.46 nA in vi_bias, 0.24 nA in idac, 0.40 nA in the timing core and 0.26 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
+| power-down current, 27 C, 1.32 V, tt / slow / fast | 1 nA (stretch row) | 0.80 / 0.78 / 0.89 nA; at fast by block 0.33 nA in vi_bias, 0.10 nA in idac, 0.27 nA in the timing core and 0.18 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast --at temp=27` |
 
-Over budget: the power-down current at fast meets the 3 nA design target after power-up but not from an operating point taken in power-down (the limit of 5 nA is met by both), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and tt and missed at fast (0.79, 0.93 and 1.33 nA, `signoff sim signoff/cedtick.toml pd`).
+Over budget: the bias settling at the slow corner meets its row but not the 40 us design target. The power-down current at 27 C met its stretch row at tt and slow only (0.93 and 0.79 nA, 1.33 nA at fast) until the detectors moved to thick oxide on every node that sits at a rail in power-down (doc/design_notes.rst). Most of what remains is the simulator's node shunt rather than device leakage.
