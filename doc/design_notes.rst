@@ -87,6 +87,9 @@ rdy early on a supply ramp at the fast corner
 Timestep too small in the startup run at fast
    With the degenerated chain the startup deck at ff stopped on a timestep too small at 349 us, in the long power-down, with the trouble reported at the held ramp node while the floating bias nodes of the idac drifted by a few mV per microsecond. The deck limits the step to 100 ns and runs through in about the same time.
 
+Power-down current of the degenerated chain
+   With the degenerated chain the pd deck read 1.053, 0.949 and 1.060 nA at 27 C and 1.32 V at tt, slow and fast (0.80, 0.78 and 0.89 nA before), over the 1 nA stretch bound at tt and fast (`signoff sim signoff/cedtick.toml pd`). vi_bias alone, powered up into power-down in a scratch deck, drew 0.416 nA at tt and 27 C with the 1e12 node shunt and 0.129 nA without it, against 0.162 and 0.012 nA for the first chain. Without the shunt, 58 pA came from xmcb, which holds vbp at vdda, 28 pA from xmcs on the gain gate, 23 pA from xmcl on vgl and 15 pA from xmcr on rtop. The OTA mirror node floated to 0.70 V, and the bulk terminals of xmn1 and xmn2 (48 um2 each) took 22 pA each. A thick clamp that parks the mirror node at vdda brought vi_bias to 0.369 nA at tt and 0.335 nA at ff (0.346 before), and drawing the 120 pairs of xmb as four instances a half instead of twelve saved another 32 pA of shunt at ff. Together they would leave the fast corner near 1.02 nA, so neither was taken, and the row is listed in signoff/pending.
+
 Operating point of the pd deck at 27 C
    With capacitors of 25 fF on both latch nodes and the 0.35 pF delay capacitor, the operating point of the whole macro in power-down at ff, 27 C and 1.32 V failed gmin and source stepping and stalled at vref, as in the first split by block. Leaving out any one of the three capacitors let it converge. The capacitor from ready_qn to vdda is left out, and the one on ready_q alone still starts the latch cleared on a ramp.
 
