@@ -72,6 +72,46 @@ Carries kicked vbp in the step bench
 Segmented DAC, first attempt
    Bits 2 to 6 were split into 31 equal segments of 4 units, each with its own thick cascode, a series and parallel decode of thick switches on the trim levels and a dual network that holds idle segments at the rail (371 instances against about 45). Over 30 samples at tt it had no fold and a smallest step of 0.60 LSB, with the current per code within 0.11% of the binary idac. It was not taken, for two reasons. The pd deck read 6.74 nA at ff and 70 C (limit 5 nA), because the simulator's rshunt of 1e12 ohm on each of about 2300 new inner nodes near vdda adds about 4 nA (2.54 nA without rshunt). The step bench also took about 6.5 CPU-minutes a sample, about 190 CPU-minutes for the 30 samples. Shared summing nodes, floating idle segments and bits drawn as series strings each gave negative steps on the way and were replaced as described.
 
+Segmented DAC, second attempt
+   trim6 to trim2 now select 31 equal segments of 4 units, and bits 0 and 1 stay binary. Each segment is one sg13_lv_pmos instance of the unit (m=4) with a thick cascode of its own, and its cascode drain reaches iout through narrow thin-oxide switches. A row and column decode of thick gates (four rows from trim6 and trim5, eight columns from trim4 to trim2) drives the switches, and no network resets idle segments. The cell holds 182 instances, against 46 with the binary bits and 371 in the first attempt. The count follows from the spread of the 63 to 64 carry (0.99 LSB of sigma over 16 seeds), which puts a unit at about 8.8 %. A carry between 4-unit segments then has a sigma of sqrt(7) x 8.8 % = 0.23 LSB and one between 8-unit segments sqrt(15) x 8.8 % = 0.34 LSB. The 450 carries of 15 segments over 30 samples would give about 0.7 folds on average, while the 930 carries of 31 segments give about 0.01.
+
+   The figures below come from `signoff sim signoff/cedtick.toml dac_steps --corner tt -j 2` and `... dac_codes --corner tt`. Over the 30 fixed-seed samples there was no fold, and the smallest step was 0.38 LSB (0.66 LSB in the median sample). Without mismatch the smallest step is 0.995 LSB. The current per code is within 0.11 % of the binary idac at tt, 0.13 % at slow and 0.24 % at fast, largest at code 0, in operating points of the dac_steps circuit at single codes with either cell. An AC source on iout in the same circuit reads the output capacitance. The startup bench gives 47.3, 71.3 and 26.3 us of bias settling at tt, slow and fast, against 47.2, 70.8 and 26.3 us in the CI run before. The trim and wake benches were not run with this cell.
+
+   ========================  ===========  ===========
+   quantity                  binary bits  segments
+   ========================  ===========  ===========
+   I(0), tt                  58.92 nA     58.98 nA
+   I(127), tt                137.51 nA    137.60 nA
+   I(0), fast                87.33 nA     87.54 nA
+   iout, code 0              38.5 fF      41.5 fF
+   iout, code 56             42.2 fF      47.9 fF
+   iout, code 127            48.4 fF      60.3 fF
+   ========================  ===========  ===========
+
+Header rail in power-down
+   The decode was first to run from the idac's header rail, on the expectation that the rail falls to near vss in power-down. At 70 C and 1.32 V it stays between 1.21 and 1.26 V at every corner, because the off current of the 40 um header (about 0.1 nA at ff) exceeds what the rail's loads draw. Pulling the rail down would cost the header's whole off current (0.14 nA at ff and 70 C) and put 1.32 V across the gate overlaps of every unit on vbp, about 5 pA a unit. The decode gates therefore run from pd_n, which is at vss in power-down, so that the decode lines and the switch gates sit at vss there and the thin-oxide switches see no more than the iout level (about 0.12 V at fast) across their gates.
+
+Node shunts on thick-oxide devices
+   The rshunt of 1e12 ohm costs about 1.3 pA on each node near vdda at 1.32 V. Single-device runs show that every sg13_hv device carries four inner nodes that follow its bulk and one that follows its gate, and every sg13_lv device one that follows its gate. A thick PMOS with its well near vdda therefore costs about 5 pA in power-down in the simulator, whatever its terminals do. The first segmented netlist, with the switched cascodes' wells on vdda and 0.5 um switches, read 0.50 nA for idac at fast in the pd_blocks bench, 0.26 nA more than the binary bits. Node shunts gave 0.17 nA of the increase and the cascode drain junctions, which sit near iout in power-down, most of the rest. The switched cascodes now have their wells on the rail, where both are bounded by the header's off current, and idac reads 0.30 nA. The units keep their wells on vdda.
+
+   The pd_blocks bench at 70 C and 1.32 V (`signoff sim signoff/cedtick.toml pd_blocks --corner fast --schematic`, and tt and slow) gives, before and after, in nA:
+
+   ======  ===============  ===============  ===============
+   corner  idac             vi_bias          all blocks
+   ======  ===============  ===============  ===============
+   fast    0.240 to 0.296   0.473 to 0.534   2.593 to 2.710
+   tt      0.162 to 0.254   0.311 to 0.366   1.242 to 1.389
+   slow    0.148 to 0.243   0.266 to 0.312   0.879 to 1.022
+   ======  ===============  ===============  ===============
+
+   vi_bias pays for the 26 further unit instances on vbp, whose gate nodes it holds at vdda, and for the lower rail. The pd deck gives 2.71 nA for the macro at fast and 70 C (2.59 nA before), and 1.47, 1.00 and 0.85 nA at 27 C at fast, tt and slow (1.35, 0.90 and 0.75 nA before). The timing core ran as its schematic in these power-down runs.
+
+Segment switches
+   Switches of w=0.5u l=2u, two on most segments, gave iout 49.0, 63.1 and 89.4 fF at codes 0, 56 and 127, and switches of w=0.15u l=0.5u let the 31 idle segments leak 2.2 nA into iout at code 0 at fast (2.5 %). The segment switches are w=0.15u l=4u.
+
+One operating point a code
+   After any change of the trim pins, even of one unit, ngspice left the neighbouring code's solution and fell back to gmin stepping, in a dc sweep as in a loop of op commands, and with nodesets on every node. Each code then cost about 1.3 s (730 Newton iterations), so 128 codes in 30 samples would take about 85 CPU-minutes. Newton held on only with pin steps under 1 mV near the logic thresholds, hundreds of points a code, and a transient held at each code cost about 1.7 s a code. dac_steps therefore takes two operating points a sample, at codes 0 and 127, reads the current of every unit instance in both, and sums the current of each code from them (2.1 CPU-minutes for the 30 samples). The sum closes on the output measured at code 127 within 0.06 to 0.10 LSB. dac_codes runs the 128 codes one operating point each without mismatch (about 3 CPU-minutes). It checks the decode and the sum, which stays within 0.085 LSB of the code-by-code currents. The difference is the header drop that every unit shares, which grows with the code.
+
 Crossing detector
 -----------------
 

@@ -167,8 +167,8 @@ Review of the revised plan
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious
-     - Not fixed. A segmented idac (31 segments of 4 units) was monotonic over 30 samples, but raised the pd figure through the simulator's node shunt and cost about 190 CPU-minutes in its step bench (doc/design_notes.rst).
-     - not covered yet, listed in signoff/pending (dac_monotonic)
+     - trim6 to trim2 select 31 equal segments of 4 units, each its own instance with its own cascode, through a row and column decode of thick gates on pd_n. No fold over 30 samples, smallest step 0.38 LSB. A first segmented idac with idle-reset networks was not taken for its pd figure and its 190 CPU-minute step bench (doc/design_notes.rst).
+     - dac_monotonic and dac_closure (dac_steps, 30 samples), dac_decode and dac_sum (dac_codes)
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
      - serious

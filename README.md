@@ -77,7 +77,7 @@ With en low the sequencer holds pd high. pd_stretch passes pd on to the core at 
 | block | file | contents |
 |---|---|---|
 | vi_bias | cells/vi_bias.spice | PMOS-input OTA holding an 8 MOhm rhigh at Vref, NMOS gain device, replica line vbp, start-up, power-down clamps, and rdy (for now an inverter of the stretched pd, see signoff/pending) |
-| idac | cells/idac.spice | 95 fixed units plus binary-weighted bits on vbp, cascoded, with bit switches |
+| idac | cells/idac.spice | 95 fixed units, bits 0 and 1 and 31 equal segments of 4 units on vbp, each cascoded and switched onto iout; trim6 to trim2 select the segments through a row and column decode of thick gates on pd_n |
 | steer | cells/steer.spice | PMOS steering switches and thick-oxide reset switches, capacitors held clear in power-down and until rdy |
 | capbank | cells/capbank.spice | 2 x 8 unit cap_cmim of 16.55 um in a common-centroid array, 3.31 pF a side |
 | xdet | cells/xdet.spice | PMOS pair against vref, starved inverter tripping below 0.5 V, regenerative stage, output held high in power-down and until rdy |
@@ -128,10 +128,12 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down | bias_startup |
 | stretch | deck, bench/stretch.sp | pd_stretch alone with its load, after pd pulses of 5 ns, 100 ns and 10 us | pd_stretch |
 | logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
+| dac_steps | deck, bench/dac_steps.sp | vi_bias and idac alone, iout held at 0.2 V through a steering switch, operating points at codes 0 and 127; the current of each code is summed from the current of every unit instance, 30 mismatch samples with fixed seeds | dac_monotonic, dac_closure |
+| dac_codes | deck, bench/dac_codes.sp | the same circuit without mismatch, one operating point for each of the 128 codes with the trim pins at 0 or vdd | dac_decode, dac_sum |
 | xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation |
 | timing | deck, bench/timing.sp, signoff/cedtick_timing.toml | the extracted timing core alone, fed 95 nA through a PMOS mirror | timing_duty |
 
-Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready and timing_duty are the project's own rows for the cases of the design reviews. The charge-current spread and the DAC monotonicity over mismatch have no bench yet and are listed in signoff/pending.
+Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty and the four dac rows are the project's own rows for the cases of the design reviews. dac_steps sums the codes from two operating points a sample, because an operating point for every code costs about 1.3 s in ngspice, and dac_codes checks the decode and that sum code by code (doc/design_notes.rst). The charge-current spread has no bench yet and is listed in signoff/pending.
 
 The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
 
@@ -148,6 +150,7 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.20 / 29.38 / 36.62 kHz, duty 49.95 to 49.97 % | timing row, same run |
 | detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.883 us (1.049 us at code 0, 0.790 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.53 nA after power-up; by block 0.46 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.26 nA in the stretch. An operating point taken in power-down gave 3.22 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 2.53 nA after power-up with the binary idac; by block 0.46 nA in vi_bias, 0.24 nA in idac, 1.57 nA in the timing core and 0.26 nA in the stretch. With the segmented idac and the timing core as schematic, 2.71 nA, by block 0.53 nA in vi_bias and 0.30 nA in idac. An operating point taken in power-down gave 3.22 nA (doc/design_notes.rst) | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast`, with `--schematic` for the segmented idac |
+| DAC benches, CPU time | 8 CPU-minutes | 2.1 CPU-minutes for dac_steps over 30 samples, 2.9 for dac_codes | `signoff sim signoff/cedtick.toml dac_steps --corner tt -j 2` and `... dac_codes --corner tt` |
 
-Over budget: the power-down current at fast meets the 3 nA design target after power-up but not from an operating point taken in power-down (the limit of 5 nA is met by both), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and tt and missed at fast (0.79, 0.93 and 1.33 nA, `signoff sim signoff/cedtick.toml pd`).
+Over budget: the power-down current at fast meets the 3 nA design target after power-up but not from an operating point taken in power-down (the limit of 5 nA is met by both), and the bias settling at the slow corner meets its row but not the 40 us design target. The power-down stretch row of 1 nA at 27 C (a stretch row) is met at slow and tt and missed at fast (0.79, 0.93 and 1.33 nA, `signoff sim signoff/cedtick.toml pd`). With the segmented idac and the timing core as schematic it reads 0.85, 0.999 and 1.47 nA.
