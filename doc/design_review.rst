@@ -124,8 +124,8 @@ Review of the first cut
    * - F2
      - The pending row on devices drawn with m said that an m group shares one mismatch draw and so understates its spread. The kit divides the threshold and mobility sigma by sqrt(m w l), so an m group has the spread of its mean, and only its width (4 nm) and length (2 nm) draws are shared, which overstates a narrow group.
      - minor
-     - Reason corrected in signoff/pending (mismatch_m). The groups stay until the mismatch benches exist.
-     - not covered yet, listed in signoff/pending (mismatch_m)
+     - Where the shared draw matters the devices are separate instances: the 120 pairs of xmb in vi_bias (twelve instances a half, since as one group of 80 units the shared width draw added 0.9% to the spread) and every segment and bit of idac. Both mismatch rows run with the kit's model, which includes the shared draws of the groups that remain.
+     - current_mismatch bench (current_spread), dac_steps bench (dac_monotonic)
    * - F3
      - vi_bias generated vbn (four vbp units into a thick diode, about 2.5 nA) and the core routed it to both detectors, where no device used it.
      - minor
@@ -139,8 +139,8 @@ Review of the first cut
    * - F5
      - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
      - serious
-     - Crossed corners are run outside CI and recorded. At the crossings of passives against transistors the codes are 10 (ss, bcs) and 123 (ff, wcs), which leaves at least 3 codes at each end. The charge-current spread over mismatch is still to become a row.
-     - doc/crossed_corners.rst (make crossed). The spread is listed in signoff/pending (current_spread)
+     - Crossed corners are run outside CI and recorded. At the crossings of passives against transistors the codes are 10 (ss, bcs) and 123 (ff, wcs), which leaves at least 3 codes at each end. The charge-current spread over mismatch is a row of its own (current_spread).
+     - doc/crossed_corners.rst (make crossed), current_mismatch bench (current_spread)
 
 Review of the revised plan
 --------------------------
@@ -167,8 +167,8 @@ Review of the revised plan
    * - V3
      - The 1 um² idac unit at 0.63 nA varies by about 6.5%, so the 63 to 64 carry had sigma near 0.73 LSB and a 30-sample run was monotonic with probability near 3%.
      - serious
-     - Not fixed. A segmented idac (31 segments of 4 units) was monotonic over 30 samples, but raised the pd figure through the simulator's node shunt and cost about 190 CPU-minutes in its step bench (doc/design_notes.rst).
-     - not covered yet, listed in signoff/pending (dac_monotonic)
+     - trim6 to trim2 select 31 equal segments of 4 units, each its own instance with its own cascode, through a row and column decode of thick gates on pd_n. No fold over 30 samples, smallest step 0.38 LSB. A first segmented idac with idle-reset networks was not taken for its pd figure and its 190 CPU-minute step bench (doc/design_notes.rst).
+     - dac_monotonic and dac_closure (dac_steps, 30 samples), dac_decode and dac_sum (dac_codes)
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
      - serious
