@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 13:29 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
+Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 17:40 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
 
 .. list-table::
    :header-rows: 1
@@ -33,15 +33,15 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 0.90938 nA
+     - 1.3407 nA
      - at most 5
      - met on the schematic
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 0.79233 nA
+     - 1.0423 nA
      - at most 1
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
@@ -51,13 +51,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 85.212 deg
+     - 71.32 deg
      - at least 60
      - met
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 67.299 us
+     - 84.553 us
      - at most 100
      - met on the schematic
    * - ss_cold_high
@@ -69,21 +69,21 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.963 %
+     - 49.964 %
      - at least 45, at most 55
      - met on the schematic
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 0.90938 nA
+     - 1.3407 nA
      - at most 5
      - met on the schematic
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 0.79233 nA
+     - 1.0423 nA
      - at most 1
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
@@ -93,13 +93,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 98.496 deg
+     - 73.66 deg
      - at least 60
      - met
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 56.869 us
+     - 31.241 us
      - at most 100
      - met on the schematic
    * - ss_hot_low
@@ -111,19 +111,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.974 %
+     - 49.975 %
      - at least 45, at most 55
      - met on the schematic
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 2.5316 nA
+     - 1.671 nA
      - at most 5
      - met on the schematic
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.3292 nA
+     - 1.176 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_hot_low
@@ -135,13 +135,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 105.38 deg
+     - 70.935 deg
      - at least 60
      - met
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 27.424 us
+     - 35.353 us
      - at most 100
      - met on the schematic
    * - ff_hot_low
@@ -153,19 +153,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.965 %
+     - 49.966 %
      - at least 45, at most 55
      - met on the schematic
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 2.5316 nA
+     - 1.671 nA
      - at most 5
      - met on the schematic
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.3292 nA
+     - 1.176 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_cold_high
@@ -177,13 +177,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 85.702 deg
+     - 67.158 deg
      - at least 60
      - met
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 31.661 us
+     - 40.295 us
      - at most 100
      - met on the schematic
    * - ff_cold_high
@@ -195,21 +195,21 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.954 %
+     - 49.955 %
      - at least 45, at most 55
      - met on the schematic
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 0.90934 nA
+     - 1.3407 nA
      - at most 5
      - met on the schematic
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 0.79231 nA
+     - 1.0423 nA
      - at most 1
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - sequencer_leakage
@@ -219,13 +219,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 90.467 deg
+     - 68.522 deg
      - at least 60
      - met
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 31.878 us
+     - 26.51 us
      - at most 100
      - met on the schematic
    * - ss_bcs
@@ -237,19 +237,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.961 %
+     - 49.963 %
      - at least 45, at most 55
      - met on the schematic
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 2.5315 nA
+     - 1.6719 nA
      - at most 5
      - met on the schematic
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.3291 nA
+     - 1.1759 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_wcs
@@ -261,13 +261,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_loop_pm
-     - 91.875 deg
+     - 72.69 deg
      - at least 60
      - met
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - bias_startup
-     - 58.691 us
+     - 74.62 us
      - at most 100
      - met on the schematic
    * - ff_wcs
@@ -279,78 +279,78 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - timing_duty
-     - 49.966 %
+     - 49.967 %
      - at least 45, at most 55
      - met on the schematic
    * - ss_bcs
      - trim
      - freq_trimmed
-     - -0.2986 %
+     - 0.2502 %
      - at least -1, at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity
-     - 0.0857 %
+     - 0.0465 %
      - at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity_stretch
-     - 0.0857 %
+     - 0.0465 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ss_bcs
      - trim
      - temp_drift
-     - 10.688 %
+     - 10.397 %
      - at most 15
      - met on the schematic
    * - ss_bcs
      - trim
      - run_power
-     - 0.338 uW
+     - 0.4344 uW
      - at most 0.6
      - met on the schematic
    * - ss_bcs
      - trim
      - trim_code_room
-     - 10 code
+     - 8 code
      - at least 3, at most 124
      - met on the schematic
    * - ff_wcs
      - trim
      - freq_trimmed
-     - 0.1103 %
+     - 0.0717 %
      - at least -1, at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity
-     - 0.1601 %
+     - 0.0318 %
      - at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity_stretch
-     - 0.1601 %
+     - 0.0318 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ff_wcs
      - trim
      - temp_drift
-     - 13.624 %
+     - 12.975 %
      - at most 15
      - met on the schematic
    * - ff_wcs
      - trim
      - run_power
-     - 0.2864 uW
+     - 0.329 uW
      - at most 0.6
      - met on the schematic
    * - ff_wcs
      - trim
      - trim_code_room
-     - 123 code
+     - 116 code
      - at least 3, at most 124
      - met on the schematic

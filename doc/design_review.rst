@@ -139,7 +139,7 @@ Review of the first cut
    * - F5
      - The slow corner trimmed at 118 and the fast at 7 of 127, and at code 127 the slow corner ran only 3.9% above 32.768 kHz. Crossed corners and mismatch were never run against these ends.
      - serious
-     - Crossed corners are run outside CI and recorded. At the crossings of passives against transistors the codes are 10 (ss, bcs) and 123 (ff, wcs), which leaves at least 3 codes at each end. The charge-current spread over mismatch is a row of its own (current_spread).
+     - Crossed corners are run outside CI and recorded. At the crossings of passives against transistors the codes are 8 (ss, bcs) and 116 (ff, wcs), which leaves at least 3 codes at each end. The charge-current spread over mismatch is a row of its own (current_spread).
      - doc/crossed_corners.rst (make crossed), current_mismatch bench (current_spread)
 
 Review of the revised plan
@@ -187,5 +187,5 @@ Review of the revised plan
    * - V7
      - With the first ramp held until rdy, ready comes near t_rdy + T/2 + 3T, about 165 us at slow, past the 155 us budget.
      - minor
-     - Budget raised to 170 us (row limit 200 us). rdy's own time waits for the current comparison.
+     - Budget raised to 170 us (row limit 200 us). With rdy from the current comparison, ready came at 146.4 us at slow in a wake run on this revision.
      - wake bench (wake_ready)
