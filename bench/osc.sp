@@ -31,7 +31,7 @@ xload oscb osc vdda 0 sg13g2_inv_1
 * the latch starts parked, the stretch released and rdy high, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd} v(xcore.xbias.xloop.ready_q)={vdd} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda) v(vdda)
-.tran 20n 85u
+.tran 200n 85u
 .control
 run
 meas tran supply_v find v(vdda) at=1u

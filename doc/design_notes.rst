@@ -226,6 +226,9 @@ Operating point of the core runs
 Core runs cut short at slow
    On the extracted core at the slow corner the first ramp after the operating point took a whole period (the first rise of osc at 46.9 us at code 40, where the period is 48.1 us), so a 190 us run held three rises where the fit needs four, and the trim and wake benches stopped. The core runs last 200 us at code 56 and above, scaled up by (95 + 56)/(95 + code) below it.
 
+CI over 30 minutes with the segmented idac
+   With the 31 segments of idac the core runs took about 55% more CPU time (trim at fast 2535 CPU-s against 1439 with the binary idac, wake at tt 2155 against 1308), and a CI run on a fresh clone took 2700 s. The core, osc and wake decks limited the step to 20 or 50 ns through the print step of .tran. A core run at tt and code 58 gave 32.7846 kHz with a 20 ns limit in 270 CPU-s, 32.7854 kHz with 50 ns in 222 s, 32.7871 kHz with 100 ns in 192 s and 32.7897 kHz with 200 ns in 141 s, with the duty unchanged at 49.97%. The decks now take their step from the truncation error with a 200 ns ceiling, an error of 0.016% in frequency.
+
 Clock limit on a loaded machine
    Each ngspice run of the command benches had a time-out of its own (15 minutes). With every bench of a sign-off running at once on 8 cores, and other runs beside it, a 224 us core run at the fast corner passed it and the trim and wake benches stopped at fast. The runs now have no clock limit of their own, and the bench time-out that signoff applies (45 minutes) stays as the outer bound.
 

@@ -45,7 +45,7 @@ xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V} v(xcore.xbias.xloop.ready_q)={START_V} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda)
-.tran 20n {stop:.6g}
+.tran 200n {stop:.6g}
 """
 
 

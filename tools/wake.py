@@ -47,7 +47,7 @@ xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
 .save v(clk_out) v(ready) v(xmacro.osc) v(xmacro.pd) v(xmacro.xcore.xtiming.c1) v(xmacro.xcore.xtiming.c2) v(en) v(vref) i(vrefs)
-.tran 20n {stop:.6g} 0 50n
+.tran 200n {stop:.6g}
 """
 
 
