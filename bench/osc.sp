@@ -31,6 +31,9 @@ xload oscb osc vdda 0 sg13g2_inv_1
 * the latch starts parked, the stretch released and rdy high, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd} v(xcore.xbias.xloop.ready_q)={vdd} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda) v(vdda)
+* the run ends a few ns after the second measured rise of osc, or at 85 us
+.meas tran osc_end when v(osc)='0.9*vdd' rise=2
+.option autostop
 .tran 200n 85u
 .control
 run
@@ -45,5 +48,6 @@ let freq_khz = 1e-3/(rise2-rise1)
 let current_na = -1e9*supply
 print duty_pct freq_khz current_na
 rusage all
+quit
 .endc
 .end

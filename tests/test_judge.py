@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tools import core
 from tools.core import TARGET_HZ, best_code, measure, predict, Oscillation
 from tools.sim import SimulationError
 from tools.wake import glitch_figures, judge, judge_count, judge_stop, latch_node, sequencer_state
@@ -93,6 +94,33 @@ def test_fit_recovers_the_code():
     errors = {code: abs(1 / period(code) / TARGET_HZ - 1) for code in range(128)}
     assert wanted == min(errors, key=errors.get)
     assert best_code(list(reversed(runs))) == wanted
+
+
+def fake_core(period, made):
+    def run(setup, code, vdd=None, temp=None, stop=None, name=None):
+        made.append((code, vdd, temp))
+        return Oscillation(code, vdd or VDD, 27 if temp is None else temp, period(code), 0.5, 0.0, np.array([period(code)]))
+    return run
+
+
+def test_fit_code_keeps_the_runs_beside_a_close_check(monkeypatch):
+    made = []
+    monkeypatch.setattr(core, "run_core", fake_core(lambda code: 2 * (14.06e-6 * 151 / (95 + code) + 1.2e-6), made))
+    chosen, runs, beside = core.fit_code(None, log=lambda text: None, beside=[dict(vdd=1.08), dict(temp=70.0)])
+    assert [point.code for point in runs] == [40, 80, chosen.code]
+    assert [(point.code, point.vdd, point.temp) for point in beside] == [(chosen.code, 1.08, 27), (chosen.code, VDD, 70.0)]
+    assert len(made) == 5
+
+
+def test_fit_code_redoes_the_runs_beside_a_moved_check(monkeypatch):
+    # a period with curvature in the code, so the first check at code 60 misses by 2.4 % and the second goes to 57
+    made = []
+    monkeypatch.setattr(core, "run_core", fake_core(lambda code: 4.0e-3 / (95 + code) + 4e-6 + 3e-6 * ((code - 60) / 40.0) ** 2, made))
+    chosen, runs, beside = core.fit_code(None, log=lambda text: None, beside=[dict(vdd=1.08), dict(temp=70.0)])
+    assert [point.code for point in runs] == [40, 80, 60, 57]
+    assert chosen.code == 57
+    assert [point.code for point in beside] == [57, 57]
+    assert sorted(code for code, _, _ in made) == [40, 57, 57, 57, 60, 60, 60, 80]
 
 
 def glitch_table(kind="count", first="c1", ready_at=None, pulse=(1.0e-6, 1.1e-6), power_down=None, period=PERIOD):

@@ -10,6 +10,7 @@ TARGET_HZ = 32768.0
 FIXED_UNITS = 95
 FIT_CODES = (40, 80)
 START_V = 1.2
+RISES = 3
 
 
 @dataclass
@@ -33,7 +34,9 @@ class Oscillation:
 
 def core_body(code, stop):
     # The operating point is solved at 1.2 V and the supply moves to vdd over the first 2 us, because at 1.32 V
-    # gmin and source stepping fail and the transient operating point stalls at vref. The first period is not measured.
+    # gmin and source stepping fail and the transient operating point stalls at vref. The time up to the first rise of
+    # osc is not measured. The run ends at the third rise (autostop on the measure), a few ns past its mid-supply
+    # crossing, or at stop, which bounds it at the longest period of the slow corner.
     return f"""
 vdda vdda 0 pwl(0 {START_V} 2u {{vdd}})
 vrefs vrefs 0 {{vref}}
@@ -45,18 +48,24 @@ xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V} v(xcore.xbias.xloop.ready_q)={START_V} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda)
+.meas tran osc_rise{RISES} when v(osc)='0.9*vdd' rise={RISES}
+.option autostop
 .tran 200n {stop:.6g}
 """
 
 
 def measure(table, vdd, code, temp):
-    """Period, duty and supply current over the whole periods after the first, which starts from the operating point."""
+    """Period, duty and supply current over the whole periods from the first rise of osc.
+
+    The time up to that rise starts from the operating point and is not measured. The first whole period matched the
+    next two within 14 ppm in the trim runs at tt (doc/design_notes.rst).
+    """
     time, osc = table["time"], table["v(osc)"]
     rises = crossings(time, osc, vdd / 2)
-    if len(rises) < 4:
-        raise WaveformError(f"{len(rises)} rising edges of osc, so fewer than two whole periods after the first")
-    period, duty, periods = period_duty(time, osc, vdd / 2, start=rises[1] - 1e-9)
-    window = (time >= rises[1]) & (time <= rises[-1])
+    if len(rises) < RISES:
+        raise WaveformError(f"{len(rises)} rising edges of osc, so fewer than two whole periods")
+    period, duty, periods = period_duty(time, osc, vdd / 2, start=rises[0] - 1e-9)
+    window = (time >= rises[0]) & (time <= rises[-1])
     current = -np.trapezoid(table["i(vdda)"][window], time[window]) / (time[window][-1] - time[window][0])
     return Oscillation(code, vdd, temp, period, duty, float(current), periods)
 
@@ -66,7 +75,7 @@ def run_core(setup, code, vdd=None, temp=None, stop=None, name=None):
     temp = setup.temp if temp is None else temp
     name = name or f"core_c{code}_{vdd:g}v_{temp:g}c"
     if stop is None:
-        # four rises at the longest period of the slow corner, whose first ramp can take a whole period
+        # a bound only, the autostop ends the run: four rises at the longest period of the slow corner
         stop = 200e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
     table = sim.run(setup, name, core_body(code, stop), ["v(osc)", "i(vdda)"], vdd, temp,
                     includes=[sim.ROOT / "cells/cedtick_core.spice", sim.stdcells()])
@@ -85,18 +94,30 @@ def best_code(points):
     return min(periods, key=lambda code: abs(1.0 / periods[code] / TARGET_HZ - 1.0))
 
 
-def fit_code(setup, vdd=None, temp=None, log=print):
-    """Trim code nearest to 32.768 kHz: two runs fit the period against 1/I(code), a third checks the chosen code."""
+def fit(setup, vdd=None, temp=None, log=print):
+    """Code nearest to 32.768 kHz from two runs that fit the period against 1/I(code), and the two runs."""
     runs = parallel(setup, [dict(code=code, vdd=vdd, temp=temp) for code in FIT_CODES])
     for point in runs:
         log(f"fit code {point.code}: {point.freq / 1e3:.4f} kHz")
-    code = best_code(runs)
-    checks = []
+    return best_code(runs), runs
+
+
+def fit_code(setup, vdd=None, temp=None, log=print, beside=()):
+    """Trim code nearest to 32.768 kHz: two runs fit the period against 1/I(code), a third checks the chosen code.
+
+    beside lists further runs (vdd and temp of run_core) made at the chosen code together with its check; they are
+    made again only if the check moves the code. Returns the best check, every run of the fit and the checks, and
+    the runs beside the best check.
+    """
+    code, runs = fit(setup, vdd, temp, log)
+    attempts = []
     for attempt in range(2):
-        check = run_core(setup, code, vdd, temp)
+        points = [dict(code=code, vdd=vdd, temp=temp)] + [dict(code=code, **point) for point in beside]
+        made = parallel(setup, points, workers=len(points))
+        check = made[0]
         log(f"check code {code}: {check.freq / 1e3:.4f} kHz, {check.error_pct:+.3f} %")
         runs.append(check)
-        checks.append(check)
+        attempts.append(made)
         if abs(check.error_pct) < 0.4 or code in (0, 127):
             break
         nearest = sorted(runs[:-1], key=lambda point: abs(point.code - code))[0]
@@ -106,7 +127,8 @@ def fit_code(setup, vdd=None, temp=None, log=print):
         if better == code:
             break
         code = better
-    return min(checks, key=lambda point: abs(point.error_pct)), runs
+    best = min(attempts, key=lambda made: abs(made[0].error_pct))
+    return best[0], runs, best[1:]
 
 
 def parallel(setup, points, workers=3):

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import sim  # noqa: E402
-from tools.core import fit_code, run_core  # noqa: E402
+from tools.core import fit, run_core  # noqa: E402
 from tools.wake import wake  # noqa: E402
 
 
@@ -31,10 +31,8 @@ def main():
         print(f"cpu {sim.cpu_seconds():.1f} s, deck and log in {folder}")
         return
 
-    fit = sim.from_corner(args.corner, folder / "fit", 1.2, 27.0)
     if args.code is None:
-        chosen, _ = fit_code(fit)
-        code = chosen.code
+        code, _ = fit(sim.from_corner(args.corner, folder / "fit", 1.2, 27.0))
     else:
         code = args.code
     setup = sim.from_corner(args.corner, folder, args.vdd, args.temp)

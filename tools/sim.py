@@ -94,6 +94,9 @@ def spiceinit(folder):
 def run(setup, name, body, vectors, vdd=None, temp=None, includes=()):
     """One ngspice run of body at the setup's corner. Returns the saved vectors by name.
 
+    The control block ends with quit, because in batch mode ngspice runs a deck with .meas lines a second time
+    after its control block.
+
     A run that stops on a timestep too small is run once more with a tighter truncation error (trtol=1),
     and says so, because the regenerative edge of a detector still trips ngspice now and then.
     """
@@ -117,7 +120,7 @@ def _run(setup, name, body, vectors, vdd, temp, includes, options):
     lines = [f"* {name} at {setup.corner}, {vdd:g} V, {temp:g} C", setup.header.rstrip(), options, f".temp {temp}", f".param vdd={vdd}",
              params.rstrip(), f".include {setup.netlist}", *(f".include {path}" for path in includes), body.rstrip(),
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-             f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
+             f"wrdata {data.name} {' '.join(vectors)}", "quit", ".endc", ".end"]
     deck.write_text("\n".join(line for line in lines if line) + "\n")
     environment = os.environ | spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
     # no clock limit of its own: a loaded machine slows every run, and the bench's own time-out in signoff stays

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import sim  # noqa: E402
-from tools.core import fit_code, parallel, predict  # noqa: E402
+from tools.core import fit_code, predict  # noqa: E402
 from tools.waveform import worst_change_pct  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)
@@ -13,9 +13,9 @@ TEMPERATURES = (0.0, 70.0)
 
 def main():
     setup = sim.from_signoff()
-    chosen, fitted = fit_code(setup)
-    points = [dict(code=chosen.code, vdd=vdd) for vdd in SUPPLIES] + [dict(code=chosen.code, temp=temp) for temp in TEMPERATURES]
-    runs = parallel(setup, points, workers=4)
+    # the supply and temperature runs go beside the check, at the fitted code
+    points = [dict(vdd=vdd) for vdd in SUPPLIES] + [dict(temp=temp) for temp in TEMPERATURES]
+    chosen, fitted, runs = fit_code(setup, beside=points)
     supply, thermal = runs[0:2], runs[2:4]
 
     # ends of the range from the two fit runs, not from runs of their own

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import sim  # noqa: E402
-from tools.core import TARGET_HZ, fit_code  # noqa: E402
+from tools.core import TARGET_HZ, fit, predict  # noqa: E402
 from tools.waveform import WaveformError, crossings  # noqa: E402
 
 RAMP = 10e-6
@@ -288,16 +288,18 @@ def glitch_figures(count, stop):
 
 def main():
     setup = sim.from_signoff()
-    fit = sim.Setup(setup.corner, setup.header, setup.netlist, setup.folder, 1.2, 27.0, setup.params)
-    chosen, _ = fit_code(fit)
+    fit_setup = sim.Setup(setup.corner, setup.header, setup.netlist, setup.folder, 1.2, 27.0, setup.params)
+    # the code from the fit alone: the wake itself measures the frequency at that code, so no check run is made
+    code, fitted = fit(fit_setup)
 
     # the glitch decks run beside the main one, at the same code
     with ThreadPoolExecutor(3) as pool:
-        main_run = pool.submit(wake, setup, chosen.code)
-        count = pool.submit(glitch_count, setup, chosen.code)
-        stop = pool.submit(glitch_stop, setup, chosen.code)
+        main_run = pool.submit(wake, setup, code)
+        count = pool.submit(glitch_count, setup, code)
+        stop = pool.submit(glitch_stop, setup, code)
     figures = main_run.result()
-    print(f"code = {chosen.code}")
+    print(f"code = {code}")
+    print(f"fit_khz = {1e-3 / predict(fitted, code):.5f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     failed = []
@@ -308,7 +310,7 @@ def main():
         failed.append(f"error: glitch case: {error}")
     for name, value in glitches.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"retries = {fit.retries + setup.retries}")
+    print(f"retries = {fit_setup.retries + setup.retries}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
     if not figures["c1_first"]:
         failed.append("error: the first ramp after power-down was not on c1, or osc rose before c1 crossed vref")
