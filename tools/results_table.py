@@ -32,7 +32,8 @@ def main(paths):
     for path in paths:
         with open(path, newline="") as stream:
             for record in csv.DictReader(stream):
-                corner = record["where"].split()[0]
+                # "tt temp=27 vdd=1.2", or "tt, sigma/mean of 30 samples" for a row with a statistic
+                corner = record["where"].replace(",", " ").split()[0]
                 found.setdefault((record["row"], corner), []).append(record)
     print("| row | limit | unit | tt | slow | fast | from |")
     print("|---|---|---|---|---|---|---|")
@@ -40,7 +41,9 @@ def main(paths):
         cells, sources = [], set()
         for corner in CORNERS:
             records = found.get((row["name"], corner), [])
-            if row.get("samples") and records:
+            if row.get("statistic") and records:
+                cells.append(" / ".join(f"{float(record['value']):.4g} ({record['where'].partition(',')[2].strip()})" for record in records))
+            elif row.get("samples") and records:
                 values = [float(record["value"]) for record in records]
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
             elif records:

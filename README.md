@@ -22,25 +22,25 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'Crossed corners rerun on this revision' (2026-12-20, 13:48 to 14:16 UTC, 1638 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. A second run on commit 'pd_blocks wiring checked against cedtick_core' (14:48 to 15:15 UTC, 1611 s) gave the same verdicts. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
+The table below is from a run of `.ci/run` on a fresh clone of commit 'Core and osc decks end at the rise they measure, the trim bench runs supply and temperature beside its check, the wake bench fits without a check, and the drawn core signs off beside the macro in CI' (2026-12-20, 20:51 to 21:19 UTC, 1685 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
-| freq_trimmed | at least -1, at most 1 | % | 0.061 | 0.2957 | -0.0585 | schematic |
-| supply_sensitivity | at most 1 | % | 0.1123 | 0.0635 | 0.1457 | schematic |
-| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.1123 | 0.0635 | 0.1457 | schematic |
-| temp_drift | at most 15 | % | 11.18 | 10.73 | 12.13 | schematic |
-| run_power | at most 0.6 | uW | 0.2959 | not run | not run | schematic |
-| pd_current | at most 5 | nA | 1.252 | 0.9094 | 2.532 | schematic |
-| pd_current_stretch (stretch) | at most 1 | nA | 0.9272 | 0.7923 | 1.329 | schematic |
+| freq_trimmed | at least -1, at most 1 | % | 0.066 | -0.087 | 0.0108 | schematic |
+| supply_sensitivity | at most 1 | % | 0.0246 | 0.0356 | 0.0178 | schematic |
+| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.0246 | 0.0356 | 0.0178 | schematic |
+| temp_drift | at most 15 | % | 10.75 | 10.42 | 12 | schematic |
+| run_power | at most 0.6 | uW | 0.3641 | not run | not run | schematic |
+| pd_current | at most 5 | nA | 1.281 | 1.341 | 1.671 | schematic |
+| pd_current_stretch (stretch) | at most 1 | nA | 1.152 | 1.042 | 1.176 | schematic |
 | sequencer_leakage (stretch) | none | nA | 14.66 | 1.964 | 89.13 | schematic |
-| wake_ready | at most 200 | us | 129.8 | 160.5 | 102.5 | schematic |
-| wake_settle | at most 1 | % | 0.0001148 | 0.002163 | 0.0001519 | schematic |
-| function_typical | at least -1, at most 1 | % | 0.1846 | not run | not run | schematic |
-| function_corners | at least 8 | periods | 11 | 9 | 13 | schematic |
-| duty_cycle | at least 45, at most 55 | % | 49.33 to 50.7 (30 samples) | not run | not run | schematic |
-| bias_loop_pm | at least 60 | deg | 90.1 | 85.67 | 104.8 | configured |
-| bias_startup | at most 100 | us | 47.23 | 70.83 | 26.3 | schematic |
+| wake_ready | at most 200 | us | 142.4 | 147.2 | 114 | schematic |
+| wake_settle | at most 1 | % | 0.0009381 | 0.0002387 | 0.0007659 | schematic |
+| function_typical | at least -1, at most 1 | % | 0.06535 | not run | not run | schematic |
+| function_corners | at least 8 | periods | 11 | 10 | 13 | schematic |
+| duty_cycle | at least 45, at most 55 | % | 49.22 to 50.92 (30 samples) | not run | not run | schematic |
+| bias_loop_pm | at least 60 | deg | 70.63 | 67.65 | 71.47 | configured |
+| bias_startup | at most 100 | us | 34.23 | 65.49 | 27.91 | schematic |
 | model_agreement | at least -2, at most 2 | % | no value | not run | not run | - |
 | logic_bench | at most 0 | failures | no value | not run | not run | - |
 | logic_reset | at most 0 | outputs | 0 | not run | not run | configured |
@@ -48,11 +48,34 @@ The table below is from a run of `.ci/run` on a fresh clone of commit 'Crossed c
 | logic_setup_slack | at least 0 | ns | no value | not run | not run | - |
 | logic_hold_slack | at least 0 | ns | no value | not run | not run | - |
 | pd_stretch (project) | at least 2 | us | 4.307 | 6.736 | 2.902 | schematic |
-| glitch_ready (project) | at most 200 | us | 124.1 | 144.4 | 108.9 | schematic |
-| pd_blocks (stretch) (project) | at most 3 | nA | 1.256 | 0.9133 | 2.536 | schematic |
+| glitch_ready (project) | at most 200 | us | 140 | 147.3 | 113.1 | schematic |
+| pd_blocks (stretch) (project) | at most 3 | nA | 1.285 | 1.345 | 1.675 | schematic |
+| current_spread (project) | at most 0.015 |  | 0.009497 (sigma/mean of 30 samples) | not run | not run | schematic |
+| dac_monotonic (project) | at most 0 | steps | 0 to 0 (30 samples) | not run | not run | schematic |
+| dac_closure (project) | at least -0.5, at most 0.5 | LSB | -0.09769 to -0.08591 (30 samples) | not run | not run | schematic |
+| dac_decode (project) | at most 0 | steps | 0 | not run | not run | schematic |
+| dac_sum (project) | at most 0.25 | LSB | 0.09403 | not run | not run | schematic |
 | timing_duty (project) | at least 45, at most 55 | % | 49.96 | 49.97 | 49.95 | layout |
 
-The trim bench fitted codes 62, 124 and 10 at tt, slow and fast, whose ranges run from 20.28 to 45.35 kHz, 14.82 to 33.25 kHz and 29.72 to 66.07 kHz over codes 0 to 127. The trim benches took 1000, 1000 and 1511 CPU-seconds and the wake benches 1308, 1311 and 1488, and each of the 30 osc samples about 113 s. At the crossed corners of passives against transistors the codes are 10 (ss devices, bcs passives) and 123 (ff devices, wcs passives), see doc/crossed_corners.rst.
+The trim bench fitted codes 58, 118 and 7 at tt, slow and fast, whose ranges run from 20.79 to 46.44 kHz, 15.18 to 33.99 kHz and 30.55 to 68.01 kHz over codes 0 to 127. At the crossed corners of passives against transistors the codes are 8 (ss devices, bcs passives) and 116 (ff devices, wcs passives), see doc/crossed_corners.rst. In the same CI run `make wake CORNER=ss TEMP=0` fitted code 109 and gave ready 146.82 us after enable with 10 clean periods, and `make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80` gave 38.80 kHz.
+
+Time of the same CI run, by bench (CPU-s as the command benches print it and as ngspice reports its analysis time; where a deck reports none, the wall time of each run under the load of the whole run, summed, which bounds its CPU time from above):
+
+| bench | runs | time, s |
+|---|---|---|
+| trim | 3 corners | 669, 689 and 650 CPU at tt, slow and fast |
+| wake | 3 corners | 1579, 1647 and 1560 CPU |
+| osc | 30 samples | 3254 CPU |
+| pd | 6 (3 corners at 27 and 70 C) | 806 CPU |
+| startup | 3 | 432 CPU |
+| pd_blocks | 3 | 122 CPU |
+| current_mismatch | 30 samples | 333 wall |
+| dac_steps | 30 samples | 190 wall |
+| dac_codes | 1 | 242 wall |
+| stretch, loop, logic | 3, 3, 1 | 36, 6 and 1 wall |
+| timing (cedtick_timing) | 3 | 273 CPU |
+| make wake CORNER=ss TEMP=0 | fit and wake | 947 CPU |
+| make sim | 1 | 88 CPU |
 
 ## Pins
 
@@ -61,7 +84,7 @@ The trim bench fitted codes 62, 124 and 10 at tt, slow and fast, whose ranges ru
 | vdda | supply | analog supply, 1.08 to 1.32 V |
 | vddd | supply | sequencer supply, same range, kept apart so that its leakage is measured on its own |
 | vss | supply | ground |
-| vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates, and the start-up and wake devices of vi_bias pass current through it only while the bias loop comes up. |
+| vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates: in run it takes 0.002 nA at tt (0.02 nA at fast), in power-down under 0.01 nA at every corner. At wake the gain gate of vi_bias and its compensation capacitor empty into it, 1.30 pC with a 115 mV peak through 100 kOhm at tt, 0.71 pC and 25 mV at slow, 1.39 pC and 271 mV at fast (wake and pd benches of the CI run above; listed as vref_kick in signoff/pending). |
 | rst_n | input | asynchronous reset of the sequencer, low active |
 | en | input | enable; the macro runs while en and rst_n are high |
 | trim[6:0] | input | frequency trim, I = (95 + code) I_u with I_u = Vref/(80 R), trimmed per part |
@@ -131,12 +154,12 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
 | dac_steps | deck, bench/dac_steps.sp | vi_bias and idac alone, iout held at 0.2 V through a steering switch, operating points at codes 0 and 127; the current of each code is summed from the current of every unit instance, 30 mismatch samples with fixed seeds | dac_monotonic, dac_closure |
 | dac_codes | deck, bench/dac_codes.sp | the same circuit without mismatch, one operating point for each of the 128 codes with the trim pins at 0 or vdd | dac_decode, dac_sum |
-| xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation |
+| xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation; signoff runs it only on request (`signoff sim`), so CI does not |
 | timing | deck, bench/timing.sp, signoff/cedtick_timing.toml | the extracted timing core alone, fed 95 nA through a PMOS mirror | timing_duty |
 
 Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty, current_spread and the four dac rows are the project's own rows for the cases of the design reviews. dac_steps sums the codes from two operating points a sample, because an operating point for every code costs about 1.3 s in ngspice, and dac_codes checks the decode and that sum code by code (doc/design_notes.rst).
 
-The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit, the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
+The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit and its check with the runs made beside it (on a stand-in for the core run), the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
 
 Three planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it. tests/faults/detector_d1_open.patch starts the metal4 column of d1 in the detector one channel low, which cuts the input pair's drains off the mirror load, and LVS of cedtick_timing must fail on it. The planted fault that moves a figure of the model, the model itself, the flow and the datasheet are listed in signoff/pending.
 
@@ -151,8 +174,8 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | drawn core alone at 95 nA, tt / slow / fast | 32.7 kHz on the schematic | 32.11 / 29.29 / 36.52 kHz, duty 49.95 to 49.97 % | timing row, same run |
 | detector delay at code 64 slope (29.7 mV/us), schematic | 1.2 us with logic and reset | 0.885 us (1.055 us at code 0, 0.791 us at code 127) | `signoff sim signoff/cedtick.toml xdet_delay --corner tt` |
 | power-down stretch, tt / slow / fast | at least 2 us | 4.31 / 6.74 / 2.90 us, 2.92 us at the shortest crossing (ff, bcs, 1.08 V, 70 C) | stretch bench, doc/crossed_corners.rst |
-| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 1.36 nA after power-up; by block 0.46 nA in vi_bias, 0.24 nA in idac, 0.40 nA in the timing core and 0.26 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast` |
-| power-down current, 27 C, 1.32 V, tt / slow / fast | 1 nA (stretch row) | 0.80 / 0.78 / 0.89 nA; at fast by block 0.33 nA in vi_bias, 0.10 nA in idac, 0.27 nA in the timing core and 0.18 nA in the stretch | `signoff sim signoff/cedtick.toml pd --corner fast` and `... pd_blocks --corner fast --at temp=27` |
+| power-down current, fast, 70 C, 1.32 V | 3 nA (5 nA limit) | 1.67 nA after power-up; by block 0.71 nA in vi_bias, 0.30 nA in idac, 0.40 nA in the timing core and 0.27 nA in the stretch | pd and pd_blocks benches of the CI run above |
+| power-down current, 27 C, 1.32 V, tt / slow / fast | 1 nA (stretch row) | 1.15 / 1.04 / 1.18 nA (by block at 27 C not run on this revision) | pd bench of the CI run above |
 | DAC benches, CPU time | 8 CPU-minutes | 2.1 CPU-minutes for dac_steps over 30 samples, 2.9 for dac_codes | `signoff sim signoff/cedtick.toml dac_steps --corner tt -j 2` and `... dac_codes --corner tt` |
 
-Over budget: the bias settling at the slow corner meets its row but not the 40 us design target. The power-down current at 27 C met its stretch row at tt and slow only (0.93 and 0.79 nA, 1.33 nA at fast) until the detectors moved to thick oxide on every node that sits at a rail in power-down (doc/design_notes.rst). Most of what remains is the simulator's node shunt rather than device leakage.
+Over budget: the bias settling at the slow corner meets its row (65.5 us) but not the 40 us design target. The power-down current at 27 C misses its 1 nA stretch row at every corner (1.15, 1.04 and 1.18 nA): the detectors on thick oxide took the fast corner from 1.33 to 0.89 nA on the first bias chain, and the degenerated chain, whose devices stay at the rails in power-down, and the segmented idac added it back, most of it the simulator's node shunt rather than device leakage (doc/design_notes.rst, signoff/pending).
