@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 17:40 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
+Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 21:21 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
 
 .. list-table::
    :header-rows: 1
@@ -285,25 +285,25 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - trim
      - freq_trimmed
-     - 0.2502 %
+     - 0.261 %
      - at least -1, at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity
-     - 0.0465 %
+     - 0.0479 %
      - at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity_stretch
-     - 0.0465 %
+     - 0.0479 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ss_bcs
      - trim
      - temp_drift
-     - 10.397 %
+     - 10.398 %
      - at most 15
      - met on the schematic
    * - ss_bcs
@@ -321,25 +321,25 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - trim
      - freq_trimmed
-     - 0.0717 %
+     - 0.0941 %
      - at least -1, at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity
-     - 0.0318 %
+     - 0.0265 %
      - at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity_stretch
-     - 0.0318 %
+     - 0.0265 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ff_wcs
      - trim
      - temp_drift
-     - 12.975 %
+     - 12.973 %
      - at most 15
      - met on the schematic
    * - ff_wcs

@@ -230,7 +230,7 @@ CI over 30 minutes with the segmented idac
    With the 31 segments of idac the core runs took about 55% more CPU time (trim at fast 2535 CPU-s against 1439 with the binary idac, wake at tt 2155 against 1308), and a CI run on a fresh clone took 2700 s. The core, osc and wake decks limited the step to 20 or 50 ns through the print step of .tran. A core run at tt and code 58 gave 32.7846 kHz with a 20 ns limit in 270 CPU-s, 32.7854 kHz with 50 ns in 222 s, 32.7871 kHz with 100 ns in 192 s and 32.7897 kHz with 200 ns in 141 s, with the duty unchanged at 49.97%. The decks now take their step from the truncation error with a 200 ns ceiling, an error of 0.016% in frequency.
 
 CI still over 30 minutes after the step ceiling
-   With the 200 ns ceiling a CI run on a fresh clone took 2595 s against 2700 s. The run was bound by CPU time rather than by its longest chain: the trim and wake benches alone took 4669 and 6717 CPU-s over the three corners. Every core run lasted a fixed time sized for four rises at the longest period of the slow corner (224 us at code 40, 296 us at code 7 at the fast corner), the osc deck ran 85 us where its second rise comes near 59 us, and the wake bench repeated the check run that the trim bench makes at each corner. The core and osc decks now end at the rise they need, through .option autostop on a .meas of that rise, with the old stop as the bound; the core runs measure the two whole periods from the first rise of osc, since in the trim runs at tt the first whole period matched the next two within 14 ppm. ngspice in batch mode runs a deck that has .meas lines a second time after its control block, so those control blocks end with quit. The wake bench takes its code from the fit alone, since the wake measures the frequency at that code itself, and the trim bench makes its supply and temperature runs beside the check, again only if the check moves the code. On an idle machine the trim bench at tt then took 562 CPU-s against 1341 in the CI run, with the same code and figures within 0.001 percentage points (signoff sim trim --corner tt), and an osc sample 54 CPU-s. The wake bench at tt took 1472 CPU-s, most of it in its 550 us deck of the whole macro, whose step stays near 27 ns between edges. The sign-off of the drawn core now runs beside the macro's in CI. The next CI run on a fresh clone took 1685 s, with the same trim codes, the frequency, supply and drift figures within 0.001 percentage points of the run before and the wake, duty and power-down figures unchanged; the wake benches, about 25 minutes of wall time from their start, were its longest chain.
+   With the 200 ns ceiling a CI run on a fresh clone took 2595 s against 2700 s. The run was bound by CPU time rather than by its longest chain: the trim and wake benches alone took 4669 and 6717 CPU-s over the three corners. Every core run lasted a fixed time sized for four rises at the longest period of the slow corner (224 us at code 40, 296 us at code 7 at the fast corner), the osc deck ran 85 us where its second rise comes near 59 us, and the wake bench repeated the check run that the trim bench makes at each corner. The core and osc decks now end at the rise they need, through .option autostop on a .meas of that rise, with the old stop as the bound; the core runs measure the two whole periods from the first rise of osc, since in the trim runs at tt the first whole period matched the next two within 14 ppm. In the trim runs at the crossings of doc/crossed_corners.rst the two measured periods differed by at most 121 ppm (ff devices, wcs passives, 1.32 V), where the bias still settles from the supply step, which is 0.012% of frequency. ngspice in batch mode runs a deck that has .meas lines a second time after its control block, so those control blocks end with quit. The wake bench takes its code from the fit alone, since the wake measures the frequency at that code itself, and the trim bench makes its supply and temperature runs beside the check, again only if the check moves the code. On an idle machine the trim bench at tt then took 562 CPU-s against 1341 in the CI run, with the same code and figures within 0.001 percentage points (signoff sim trim --corner tt), and an osc sample 54 CPU-s. The wake bench at tt took 1472 CPU-s, most of it in its 550 us deck of the whole macro, whose step stays near 27 ns between edges. The sign-off of the drawn core now runs beside the macro's in CI. The next CI run on a fresh clone took 1685 s, with the same trim codes, the frequency, supply and drift figures within 0.001 percentage points of the run before and the wake, duty and power-down figures unchanged; the wake benches, about 25 minutes of wall time from their start, were its longest chain.
 
 Clock limit on a loaded machine
    Each ngspice run of the command benches had a time-out of its own (15 minutes). With every bench of a sign-off running at once on 8 cores, and other runs beside it, a 224 us core run at the fast corner passed it and the trim and wake benches stopped at fast. The runs now have no clock limit of their own, and the bench time-out that signoff applies (45 minutes) stays as the outer bound.

@@ -58,7 +58,7 @@ def measure(table, vdd, code, temp):
     """Period, duty and supply current over the whole periods from the first rise of osc.
 
     The time up to that rise starts from the operating point and is not measured. The first whole period matched the
-    next two within 14 ppm in the trim runs at tt (doc/design_notes.rst).
+    next two within 14 ppm in the trim runs at tt, and within 121 ppm at the crossed corners (doc/design_notes.rst).
     """
     time, osc = table["time"], table["v(osc)"]
     rises = crossings(time, osc, vdd / 2)
