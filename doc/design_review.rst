@@ -187,5 +187,5 @@ Review of the revised plan
    * - V7
      - With the first ramp held until rdy, ready comes near t_rdy + T/2 + 3T, about 165 us at slow, past the 155 us budget.
      - minor
-     - Budget raised to 170 us (row limit 200 us). With rdy from the current comparison, ready came at 146.4 us at slow in a wake run on this revision.
+     - Budget raised to 170 us (row limit 200 us). With rdy from the current comparison, ready came at 147.2 us at slow in the CI run of 2026-12-20, 20:51 UTC.
      - wake bench (wake_ready)

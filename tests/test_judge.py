@@ -80,6 +80,13 @@ def test_measure_needs_periods():
         measure(core_table(30e-6, 230e-9) | {"v(osc)": np.zeros(1)}, VDD, 56, 27)
 
 
+def test_measure_needs_two_whole_periods():
+    table = core_table(30e-6, 230e-9)
+    short = table["time"] < 0.3 * 30e-6 + 30e-6 + 1e-6
+    with pytest.raises(WaveformError):
+        measure({name: values[short] for name, values in table.items()}, VDD, 56, 27)
+
+
 def point(code, period):
     return Oscillation(code, VDD, 27, period, 0.5, 0.0, np.array([period]))
 
