@@ -1,0 +1,115 @@
+`timescale 1ns/1ps
+
+module cedtick_osc #(
+  parameter PARAMETERS = "model/cedtick_osc_tt.txt"
+) (
+  input  logic       pd,
+  input  logic [6:0] trim,
+  output logic       osc
+);
+
+  real vref;
+  real capacitance;
+  real wake;
+  real current [0:127];
+  real slope [0:2];
+  real delay [0:2];
+
+  // detector and latch delay, linear in the ramp slope between the three measured slopes
+  function automatic real detector_delay(input real ramp_slope);
+    int low;
+    low = (ramp_slope < slope[1]) ? 0 : 1;
+    return delay[low] + (delay[low + 1] - delay[low]) * (ramp_slope - slope[low]) / (slope[low + 1] - slope[low]);
+  endfunction
+
+  // one ramp from vss to vref, then the detector and latch delay
+  function automatic real half_period(input int code);
+    real charge_current;
+    charge_current = current[code];
+    return vref * capacitance / charge_current + detector_delay(charge_current / capacitance);
+  endfunction
+
+  function automatic real period(input int code);
+    return 2.0 * half_period(code);
+  endfunction
+
+  // parameters
+  initial begin
+    reg [8*256:1] path;
+    reg [8*256:1] key;
+    int file;
+    int code;
+    int index;
+    int found;
+    int seen;
+    real value;
+    real second;
+
+    if (!$value$plusargs("cedtick_parameters=%s", path))
+      path = PARAMETERS;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "cedtick_osc: cannot open %s", path);
+    seen = 0;
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%s", key);
+      if (found != 1)
+        break;
+      if (key == "#" || key == "corner") begin
+        found = $fgets(key, file);
+      end else if (key == "current") begin
+        found = $fscanf(file, "%d %g", code, value);
+        if (found != 2 || code < 0 || code > 127)
+          $fatal(1, "cedtick_osc: bad current line in %s", path);
+        current[code] = value;
+        seen++;
+      end else if (key == "delay") begin
+        found = $fscanf(file, "%d %g %g", index, value, second);
+        if (found != 3 || index < 0 || index > 2)
+          $fatal(1, "cedtick_osc: bad delay line in %s", path);
+        slope[index] = value;
+        delay[index] = second;
+        seen++;
+      end else begin
+        found = $fscanf(file, "%g", value);
+        if (found != 1)
+          $fatal(1, "cedtick_osc: no value for %s in %s", key, path);
+        case (key)
+          "vref":        vref = value;
+          "capacitance": capacitance = value;
+          "wake":        wake = value;
+          default:       $fatal(1, "cedtick_osc: unknown parameter %s in %s", key, path);
+        endcase
+        seen++;
+      end
+    end
+    $fclose(file);
+    if (seen != 128 + 3 + 3)
+      $fatal(1, "cedtick_osc: %0d of %0d parameters in %s", seen, 128 + 3 + 3, path);
+  end
+
+  // oscillator
+  // the latch is parked with osc low in power-down. Once pd falls the stretch and the bias take the
+  // wake time, then c1 ramps first. A rise of pd at any time parks the latch again.
+  always begin
+    osc = 1'b0;
+    wait (pd === 1'b0);
+    fork
+      begin
+        #(wake * 1e9);
+        forever begin
+          #(half_period(trim) * 1e9);
+          osc = 1'b1;
+          #(half_period(trim) * 1e9);
+          osc = 1'b0;
+        end
+      end
+      begin
+        wait (pd !== 1'b0);
+        #1;
+      end
+    join_any
+    disable fork;
+  end
+
+endmodule
