@@ -32,11 +32,11 @@ class Oscillation:
         return 100.0 * (self.freq / TARGET_HZ - 1.0)
 
 
-def core_body(code, stop):
+def core_body(code, stop, rises=RISES):
     # The operating point is solved at 1.2 V and the supply moves to vdd over the first 2 us, because at 1.32 V
     # gmin and source stepping fail and the transient operating point stalls at vref. The time up to the first rise of
-    # osc is not measured. The run ends at the third rise (autostop on the measure), a few ns past its mid-supply
-    # crossing, or at stop, which bounds it at the longest period of the slow corner.
+    # osc is not measured. The run ends at the last rise that it measures (autostop on the measure), a few ns past
+    # its mid-supply crossing, or at stop, which bounds it at the longest period of the slow corner.
     return f"""
 vdda vdda 0 pwl(0 {START_V} 2u {{vdd}})
 vrefs vrefs 0 {{vref}}
@@ -48,38 +48,38 @@ xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V} v(xcore.xbias.xloop.ready_q)={START_V} v(xcore.xbias.xloop.ready_qn)=0
 .save v(osc) i(vdda)
-.meas tran osc_rise{RISES} when v(osc)='0.9*vdd' rise={RISES}
+.meas tran osc_rise{rises} when v(osc)='0.9*vdd' rise={rises}
 .option autostop
 .tran 200n {stop:.6g}
 """
 
 
-def measure(table, vdd, code, temp):
-    """Period, duty and supply current over the whole periods from the first rise of osc.
+def measure(table, vdd, code, temp, rises=RISES):
+    """Period, duty and supply current over the whole periods from the first rise of osc, at least rises - 1 of them.
 
     The time up to that rise starts from the operating point and is not measured. The first whole period matched the
     next two within 14 ppm in the trim runs at tt, and within 121 ppm at the crossed corners (doc/design_notes.rst).
     """
     time, osc = table["time"], table["v(osc)"]
-    rises = crossings(time, osc, vdd / 2)
-    if len(rises) < RISES:
-        raise WaveformError(f"{len(rises)} rising edges of osc, so fewer than two whole periods")
-    period, duty, periods = period_duty(time, osc, vdd / 2, start=rises[0] - 1e-9)
-    window = (time >= rises[0]) & (time <= rises[-1])
+    edges = crossings(time, osc, vdd / 2)
+    if rises < 2 or len(edges) < rises:
+        raise WaveformError(f"{len(edges)} rising edges of osc, so fewer than {rises - 1} whole periods")
+    period, duty, periods = period_duty(time, osc, vdd / 2, start=edges[0] - 1e-9, least=rises - 1)
+    window = (time >= edges[0]) & (time <= edges[-1])
     current = -np.trapezoid(table["i(vdda)"][window], time[window]) / (time[window][-1] - time[window][0])
     return Oscillation(code, vdd, temp, period, duty, float(current), periods)
 
 
-def run_core(setup, code, vdd=None, temp=None, stop=None, name=None):
+def run_core(setup, code, vdd=None, temp=None, stop=None, name=None, rises=RISES):
     vdd = setup.vdd if vdd is None else vdd
     temp = setup.temp if temp is None else temp
     name = name or f"core_c{code}_{vdd:g}v_{temp:g}c"
     if stop is None:
         # a bound only, the autostop ends the run: four rises at the longest period of the slow corner
         stop = 200e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
-    table = sim.run(setup, name, core_body(code, stop), ["v(osc)", "i(vdda)"], vdd, temp,
+    table = sim.run(setup, name, core_body(code, stop, rises), ["v(osc)", "i(vdda)"], vdd, temp,
                     includes=[sim.ROOT / "cells/cedtick_core.spice", sim.stdcells()])
-    return measure(table, vdd, code, temp)
+    return measure(table, vdd, code, temp, rises)
 
 
 def predict(points, code):

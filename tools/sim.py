@@ -91,8 +91,10 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
 
-def run(setup, name, body, vectors, vdd=None, temp=None, includes=()):
+def run(setup, name, body, vectors, vdd=None, temp=None, includes=(), commands=("run",)):
     """One ngspice run of body at the setup's corner. Returns the saved vectors by name.
+
+    commands are the control lines that run the analyses, ahead of the wrdata of vectors.
 
     The control block ends with quit, because in batch mode ngspice runs a deck with .meas lines a second time
     after its control block.
@@ -101,16 +103,16 @@ def run(setup, name, body, vectors, vdd=None, temp=None, includes=()):
     and says so, because the regenerative edge of a detector still trips ngspice now and then.
     """
     try:
-        return _run(setup, name, body, vectors, vdd, temp, includes, "")
+        return _run(setup, name, body, vectors, vdd, temp, includes, commands, "")
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"# {name}: timestep too small, run again with trtol=1")
         setup.retries += 1
-        return _run(setup, name, body, vectors, vdd, temp, includes, ".option trtol=1")
+        return _run(setup, name, body, vectors, vdd, temp, includes, commands, ".option trtol=1")
 
 
-def _run(setup, name, body, vectors, vdd, temp, includes, options):
+def _run(setup, name, body, vectors, vdd, temp, includes, commands, options):
     vdd = setup.vdd if vdd is None else vdd
     temp = setup.temp if temp is None else temp
     folder = setup.folder
@@ -119,7 +121,7 @@ def _run(setup, name, body, vectors, vdd, temp, includes, options):
     params = "".join(f".param {key}={value}\n" for key, value in setup.params.items())
     lines = [f"* {name} at {setup.corner}, {vdd:g} V, {temp:g} C", setup.header.rstrip(), options, f".temp {temp}", f".param vdd={vdd}",
              params.rstrip(), f".include {setup.netlist}", *(f".include {path}" for path in includes), body.rstrip(),
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", *commands,
              f"wrdata {data.name} {' '.join(vectors)}", "quit", ".endc", ".end"]
     deck.write_text("\n".join(line for line in lines if line) + "\n")
     environment = os.environ | spiceinit(folder) | {"OMP_NUM_THREADS": "1"}

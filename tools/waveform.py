@@ -59,16 +59,19 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def period_duty(time, value, level, start=0.0):
-    """Mean period and high share over the whole periods after start, from rising edge to rising edge."""
+def period_duty(time, value, level, start=0.0, least=2):
+    """Mean period and high share over the whole periods after start, from rising edge to rising edge.
+
+    Fewer than least whole periods is an error.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     keep = time >= start
     time, value = time[keep], value[keep]
     rises = crossings(time, value, level, rising=True)
     falls = crossings(time, value, level, rising=False)
-    if len(rises) < 3:
-        raise WaveformError(f"{len(rises)} rising edges after {start:g} s, so fewer than two whole periods")
+    if len(rises) < max(least, 1) + 1:
+        raise WaveformError(f"{len(rises)} rising edges after {start:g} s, so fewer than {max(least, 1)} whole periods")
     periods = np.diff(rises)
     highs = []
     for begin, end in zip(rises[:-1], rises[1:]):
