@@ -62,7 +62,12 @@ layout:
 crossed: deps seq layout
 	$(PYTHON) tools/crossed.py
 
-model datasheet:
+# block runs of one corner on the schematic of every block, the parameter file and the model over all 128 codes
+model: deps
+	@test "$(SWEEP)" = codes || { echo "make model: SWEEP=$(SWEEP) is not known, the only sweep is SWEEP=codes" >&2; exit 1; }
+	$(PYTHON) tools/model.py sweep --corner $(CORNER) --folder $(CURDIR)/build/model
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -14,6 +14,8 @@ module cedtick_osc #(
   real current [0:127];
   real slope [0:2];
   real delay [0:2];
+  bit  have_current [0:127];
+  bit  have_delay [0:2];
 
   // detector and latch delay, linear in the ramp slope between the three measured slopes
   function automatic real detector_delay(input real ramp_slope);
@@ -49,7 +51,7 @@ module cedtick_osc #(
       path = PARAMETERS;
     file = $fopen(path, "r");
     if (file == 0)
-      $fatal(1, "cedtick_osc: cannot open %s", path);
+      $fatal(1, "cedtick_osc: cannot open %0s", path);
     seen = 0;
     while (!$feof(file)) begin
       found = $fscanf(file, "%s", key);
@@ -59,33 +61,37 @@ module cedtick_osc #(
         found = $fgets(key, file);
       end else if (key == "current") begin
         found = $fscanf(file, "%d %g", code, value);
-        if (found != 2 || code < 0 || code > 127)
-          $fatal(1, "cedtick_osc: bad current line in %s", path);
+        if (found != 2 || code < 0 || code > 127 || have_current[code] || !(value > 0.0))
+          $fatal(1, "cedtick_osc: bad current line in %0s", path);
         current[code] = value;
+        have_current[code] = 1'b1;
         seen++;
       end else if (key == "delay") begin
         found = $fscanf(file, "%d %g %g", index, value, second);
-        if (found != 3 || index < 0 || index > 2)
-          $fatal(1, "cedtick_osc: bad delay line in %s", path);
+        if (found != 3 || index < 0 || index > 2 || have_delay[index] || !(value > 0.0) || !(second >= 0.0))
+          $fatal(1, "cedtick_osc: bad delay line in %0s", path);
         slope[index] = value;
         delay[index] = second;
+        have_delay[index] = 1'b1;
         seen++;
       end else begin
         found = $fscanf(file, "%g", value);
         if (found != 1)
-          $fatal(1, "cedtick_osc: no value for %s in %s", key, path);
+          $fatal(1, "cedtick_osc: no value for %0s in %0s", key, path);
         case (key)
           "vref":        vref = value;
           "capacitance": capacitance = value;
           "wake":        wake = value;
-          default:       $fatal(1, "cedtick_osc: unknown parameter %s in %s", key, path);
+          default:       $fatal(1, "cedtick_osc: unknown parameter %0s in %0s", key, path);
         endcase
         seen++;
       end
     end
     $fclose(file);
     if (seen != 128 + 3 + 3)
-      $fatal(1, "cedtick_osc: %0d of %0d parameters in %s", seen, 128 + 3 + 3, path);
+      $fatal(1, "cedtick_osc: %0d of %0d parameters in %0s", seen, 128 + 3 + 3, path);
+    if (!(slope[0] < slope[1] && slope[1] < slope[2]) || !(vref > 0.0) || !(capacitance > 0.0) || !(wake >= 0.0))
+      $fatal(1, "cedtick_osc: slopes out of order or a value not positive in %0s", path);
   end
 
   // oscillator

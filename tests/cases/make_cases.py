@@ -1,4 +1,4 @@
-"""Writes the waveform cases of tests/test_waveform.py: python3 tests/cases/make_cases.py"""
+"""Writes the waveform cases of tests/test_waveform.py and the model cases of tests/test_model.py: python3 tests/cases/make_cases.py"""
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +24,14 @@ def write(name, time, value):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
+def model_parameters(codes=128):
+    # I = (95 + code) nA into 4 pF, so the slopes of codes 0, 64 and 127 are 23750, 39750 and 55500 V/s
+    lines = ["# known answer for tests/test_model.py", "corner tt", "vref 0.4", "capacitance 4e-12", "wake 3e-05",
+             "delay 0 23750 1e-06", "delay 1 39750 8e-07", "delay 2 55500 6e-07"]
+    lines += [f"current {code} {(95 + code) * 1e-9:.6e}" for code in range(codes)]
+    return lines
+
+
 def main():
     write("square_30us_50pct.txt", *square(30.52e-6, 0.5, 4, delay=3e-6))
     write("square_10us_30pct.txt", *square(10e-6, 0.3, 5, delay=1.5e-6))
@@ -35,6 +43,12 @@ def main():
     lines = text.splitlines()
     lines[len(lines) // 3] = "1.234e-06 0.6#0e+00"
     (HERE / "garbled.txt").write_text("\n".join(lines) + "\n")
+
+    (HERE / "model_known.txt").write_text("\n".join(model_parameters()) + "\n")
+    (HERE / "model_short.txt").write_text("\n".join(model_parameters(100)) + "\n")
+    garbled = model_parameters()
+    garbled[20] = "current 12 1.07e-O7"
+    (HERE / "model_garbled.txt").write_text("\n".join(garbled) + "\n")
 
 
 if __name__ == "__main__":
