@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import resource
 import time
 import tomllib
@@ -87,7 +88,10 @@ def spiceinit(folder):
     pdk = os.environ["PDK_ROOT"]
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi '{path}'" for path in sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written aside and renamed, because parallel runs in one folder would otherwise read it half written
+    spare = Path(folder) / f".spiceinit.{threading.get_ident()}"
+    spare.write_text("\n".join(lines) + "\n")
+    os.replace(spare, Path(folder) / ".spiceinit")
     return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
 
