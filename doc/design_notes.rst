@@ -300,3 +300,12 @@ Glitch decks and tolerances
 
 Initial state of the latch
    An initial condition on q and qb sets only the latch's buffer outputs, and the glitch decks then started with osc high. They set the latch nodes q0 and qi, under their schematic or extracted names.
+
+Real-number model
+-----------------
+
+Ramp runs that began with a reset
+   The first ramp runs of the model bench set only q and qb, the latch came out of the operating point the other way, and c1 was cleared at once, so each run held a whole ramp from vss. The runs now set q0 and qi as the glitch decks do, and start c1 at 0.05 V at code 64, where the slope gives C, and at 0.25 V at codes 0 and 127, so that each ends a few ns after the first rise of osc.
+
+Start-up file read half written
+   make model runs its block runs four at a time in one folder, and one ramp run stopped with "Unknown model type pspnqs103va" because it read .spiceinit while another run rewrote it. The file is written under a name of its own and renamed into place.
