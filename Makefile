@@ -28,16 +28,19 @@ $(SEQ_BUILD)/cedtick_seq.v: rtl/cedtick_seq.sv flow/synth.tcl
 $(SEQ_BUILD)/cedtick_seq.spice: $(SEQ_BUILD)/cedtick_seq.v tools/verilog_to_spice.py
 	$(PYTHON) tools/verilog_to_spice.py $< -o $@
 
-$(SEQ_BUILD)/seq_tb_rtl.vvp: bench/seq_tb.sv rtl/cedtick_seq.sv
+SEQ_MODEL := model/cedtick_osc.sv
+SEQ_PARAMETERS := model/cedtick_osc_tt.txt
+
+$(SEQ_BUILD)/seq_tb_rtl.vvp: bench/seq_tb.sv rtl/cedtick_seq.sv $(SEQ_MODEL)
 	mkdir -p $(SEQ_BUILD)
-	iverilog -g2012 -I rtl -o $@ bench/seq_tb.sv $(SEQ_MODELS)
+	iverilog -g2012 -I rtl -o $@ bench/seq_tb.sv $(SEQ_MODEL) $(SEQ_MODELS)
 
-$(SEQ_BUILD)/seq_tb_gate.vvp: bench/seq_tb.sv $(SEQ_BUILD)/cedtick_seq.v
-	iverilog -g2012 -DGATE_LEVEL -I $(SEQ_BUILD) -o $@ bench/seq_tb.sv $(SEQ_MODELS)
+$(SEQ_BUILD)/seq_tb_gate.vvp: bench/seq_tb.sv $(SEQ_BUILD)/cedtick_seq.v $(SEQ_MODEL)
+	iverilog -g2012 -DGATE_LEVEL -I $(SEQ_BUILD) -o $@ bench/seq_tb.sv $(SEQ_MODEL) $(SEQ_MODELS)
 
-seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_gate.vvp
-	vvp -n $(SEQ_BUILD)/seq_tb_rtl.vvp
-	vvp -n $(SEQ_BUILD)/seq_tb_gate.vvp
+seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_gate.vvp $(SEQ_PARAMETERS)
+	vvp -n $(SEQ_BUILD)/seq_tb_rtl.vvp +cedtick_parameters=$(SEQ_PARAMETERS)
+	vvp -n $(SEQ_BUILD)/seq_tb_gate.vvp +cedtick_parameters=$(SEQ_PARAMETERS)
 
 sim: seq
 	$(PYTHON) tools/run.py sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)

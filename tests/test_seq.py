@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "seq"
 CELL_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 CONVERTER = ROOT / "tools" / "verilog_to_spice.py"
+MODEL = ROOT / "model" / "cedtick_osc.sv"
+PARAMETERS = ROOT / "model" / "cedtick_osc_tt.txt"
 SUBCKT_LINE = ".subckt cedtick_seq vddd vss rst_n en osc pd ready clk_out"
 
 
@@ -51,12 +53,13 @@ def run_bench(level):
         selection = ["-DGATE_LEVEL", "-I", str(BUILD)]
     else:
         selection = ["-I", str(ROOT / "rtl")]
-    result = run(["iverilog", "-g2012", *selection, "-o", str(image), "bench/seq_tb.sv",
+    result = run(["iverilog", "-g2012", *selection, "-o", str(image), "bench/seq_tb.sv", str(MODEL),
                   str(CELL_DIR / "verilog/sg13g2_stdcell.v"),
                   str(CELL_DIR / "verilog/sg13g2_udp.v")])
     assert result.returncode == 0, result.stderr
-    result = run(["vvp", "-n", str(image)], timeout=120)
-    assert result.returncode == 0, result.stderr
+    assert PARAMETERS.is_file(), f"{PARAMETERS} is missing"
+    result = run(["vvp", "-n", str(image), f"+cedtick_parameters={PARAMETERS}"], timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/seq"
+MODEL = ROOT / "model/cedtick_osc.sv"
+PARAMETERS = ROOT / "model/cedtick_osc_tt.txt"
 
 
 def kit_models():
@@ -14,16 +16,17 @@ def kit_models():
 
 
 def run(level):
-    """Build and run the sequencer testbench on the RTL or the gate netlist, and return its figures."""
+    """Build and run the sequencer testbench around the model on the RTL or the gate netlist, and return its figures."""
     image = BUILD / f"logic_{level}.vvp"
     selection = ["-DGATE_LEVEL", "-I", str(BUILD)] if level == "gate" else ["-I", str(ROOT / "rtl")]
-    build = subprocess.run(["iverilog", "-g2012", *selection, "-o", str(image), str(ROOT / "bench/seq_tb.sv"), *kit_models()],
-                           capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", *selection, "-o", str(image), str(ROOT / "bench/seq_tb.sv"), str(MODEL),
+                            *kit_models()], capture_output=True, text=True)
     if build.returncode != 0:
         sys.exit(f"iverilog failed on the {level} netlist:\n{build.stderr}")
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(image), f"+cedtick_parameters={PARAMETERS}"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
-        sys.exit(f"vvp failed on the {level} netlist:\n{done.stderr}")
+        sys.exit(f"vvp failed on the {level} netlist:\n{done.stdout}{done.stderr}")
     figures = {}
     for name in ("failures", "unknown_outputs"):
         found = re.findall(rf"(?m)^{name} = (\d+)$", done.stdout)
@@ -36,17 +39,18 @@ def run(level):
 def main():
     if not (BUILD / "cedtick_seq.v").is_file():
         sys.exit("build/seq/cedtick_seq.v is missing: run make seq first")
+    if not PARAMETERS.is_file():
+        sys.exit(f"{PARAMETERS.relative_to(ROOT)} is missing: the model has no parameters")
     total = {"failures": 0, "unknown_outputs": 0}
     for level in ("rtl", "gate"):
         figures, text = run(level)
         for line in text.splitlines():
-            if line.startswith("FAIL"):
+            if line.startswith(("FAIL", "trim ")):
                 print(f"# {level}: {line}")
         print(f"# {level}: {figures['failures']} failures, {figures['unknown_outputs']} unknown outputs")
         for name in total:
             total[name] += figures[name]
-    # the core is a behavioural stand-in inside the testbench until the real-number model exists
-    print(f"stand_in_failures = {total['failures']}")
+    print(f"failures = {total['failures']}")
     print(f"unknown_outputs = {total['unknown_outputs']}")
 
 
