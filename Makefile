@@ -8,7 +8,7 @@ SWEEP ?= codes
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all deps seq seq-bench sim wake test signoff layout crossed model datasheet clean
+.PHONY: all deps seq seq-bench flow sim wake test signoff layout crossed model datasheet clean
 
 all: seq
 
@@ -41,6 +41,9 @@ $(SEQ_BUILD)/seq_tb_gate.vvp: bench/seq_tb.sv $(SEQ_BUILD)/cedtick_seq.v $(SEQ_M
 seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_gate.vvp $(SEQ_PARAMETERS)
 	vvp -n $(SEQ_BUILD)/seq_tb_rtl.vvp +cedtick_parameters=$(SEQ_PARAMETERS)
 	vvp -n $(SEQ_BUILD)/seq_tb_gate.vvp +cedtick_parameters=$(SEQ_PARAMETERS)
+
+flow:
+	$(PYTHON) tools/flow.py
 
 sim: seq
 	$(PYTHON) tools/run.py sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
