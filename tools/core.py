@@ -1,5 +1,7 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +13,7 @@ FIXED_UNITS = 95
 FIT_CODES = (40, 80)
 START_V = 1.2
 RISES = 3
+PRECHARGE_V = 0.3
 
 
 @dataclass
@@ -32,11 +35,24 @@ class Oscillation:
         return 100.0 * (self.freq / TARGET_HZ - 1.0)
 
 
-def core_body(code, stop, rises=RISES):
+def latch_node(netlist, name):
+    """A node of the latch in cedtick_timing, in the schematic's hierarchy or in the flat extracted netlist."""
+    flat = re.search(rf"(?m)\bxlatch_{name}\b", Path(netlist).read_text())
+    return f"xtiming.xlatch{'_' if flat else '.'}{name}"
+
+
+def core_body(code, stop, rises=RISES, netlist=None):
     # The operating point is solved at 1.2 V and the supply moves to vdd over the first 2 us, because at 1.32 V
     # gmin and source stepping fail and the transient operating point stalls at vref. The time up to the first rise of
     # osc is not measured. The run ends at the last rise that it measures (autostop on the measure), a few ns past
     # its mid-supply crossing, or at stop, which bounds it at the longest period of the slow corner.
+    # Given the netlist, c1 starts 100 mV below vref with the latch set to charge it, so the first rise comes within
+    # a few us instead of after two ramps. Only where the supply does not move, since the first rise would then follow
+    # the supply step too closely.
+    start = ""
+    if netlist:
+        start = (f"\n.ic v(xcore.{latch_node(netlist, 'q0')})=0 v(xcore.{latch_node(netlist, 'qi')})={START_V}"
+                 f" v(xcore.xtiming.c1)={PRECHARGE_V}")
     return f"""
 vdda vdda 0 pwl(0 {START_V} 2u {{vdd}})
 vrefs vrefs 0 {{vref}}
@@ -46,7 +62,7 @@ rpd pds pd 1k
 {sim.trim_sources(code)}
 xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
-.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V} v(xcore.xbias.xloop.ready_q)={START_V} v(xcore.xbias.xloop.ready_qn)=0
+.ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={START_V} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={START_V} v(xcore.xbias.xloop.ready_q)={START_V} v(xcore.xbias.xloop.ready_qn)=0{start}
 .save v(osc) i(vdda)
 .meas tran osc_rise{rises} when v(osc)='0.9*vdd' rise={rises}
 .option autostop
@@ -77,7 +93,7 @@ def run_core(setup, code, vdd=None, temp=None, stop=None, name=None, rises=RISES
     if stop is None:
         # a bound only, the autostop ends the run: four rises at the longest period of the slow corner
         stop = 200e-6 * max(1.0, (FIXED_UNITS + 56) / (FIXED_UNITS + code))
-    table = sim.run(setup, name, core_body(code, stop, rises), ["v(osc)", "i(vdda)"], vdd, temp,
+    table = sim.run(setup, name, core_body(code, stop, rises, setup.netlist if vdd == START_V else None), ["v(osc)", "i(vdda)"], vdd, temp,
                     includes=[sim.ROOT / "cells/cedtick_core.spice", sim.stdcells()])
     return measure(table, vdd, code, temp, rises)
 

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import sim  # noqa: E402
-from tools.core import FIXED_UNITS, TARGET_HZ, run_core  # noqa: E402
+from tools.core import FIXED_UNITS, TARGET_HZ, latch_node, run_core  # noqa: E402
 from tools.waveform import WaveformError, crossings  # noqa: E402
 
 CODES = 128
@@ -129,12 +129,6 @@ def dac_currents(setup):
         raise WaveformError(f"the dac run gave {1e9 * current[0]:.3f} to {1e9 * current[-1]:.3f} nA with the sum "
                             f"{closure:.2f} LSB off the output at code 127, so the bias or the decode failed")
     return current
-
-
-def latch_node(netlist, name):
-    """A node of the latch in cedtick_timing, in the schematic's hierarchy or in the flat extracted netlist."""
-    flat = re.search(rf"(?m)\bxlatch_{name}\b", Path(netlist).read_text())
-    return f"xtiming.xlatch{'_' if flat else '.'}{name}"
 
 
 def timing_body(code, start, stop, netlist):
