@@ -44,7 +44,7 @@ Architecture
      - off was left only on a rising en, so a reset released with en high, or en raised during stop, left the macro off.
      - serious
      - off is left on the level of en and rst_n, and stop returns through off to count.
-     - tests/test_seq.py (seq_tb sequences at RTL and gate level)
+     - tests/test_seq.py and the logic bench (seq_tb sequences around the real-number model at RTL and gate level, logic_bench)
    * - R7
      - rst_n raised pd at once, so the parked latch cut a high clk_out phase 13 us short.
      - minor
@@ -64,7 +64,7 @@ Architecture
      - The model took one detector delay at the trimmed slope and C from the capacitor array alone, so at code 0 it ran 1.9 to 2.9% short.
      - serious
      - The delay is taken at three slopes with its real load, and C from one ramp with the switches and detectors attached.
-     - not covered yet. The model and its bench are not built (signoff/pending).
+     - model bench (model_agreement): -0.158 % at worst over codes 0, 58, 64 and 127 at tt with the extracted core (`signoff sim signoff/cedtick.toml model --corner tt`, 2026-12-21)
    * - R11
      - The first detector stage cannot rise above about 0.7 V, so a starved inverter tripping near vdda/2 may never switch at the fast corner.
      - serious

@@ -115,6 +115,24 @@ The drawn core (doc/cedtick_timing.png, written by `make layout` with layout/pic
 
 ![drawn timing core](doc/cedtick_timing.png)
 
+## Real-number model
+
+model/cedtick_osc.sv is a SystemVerilog model of the core with real-valued parameters. Each half period is
+
+    T/2 = Vref C / I(code) + t_d(S),   S = I(code) / C
+
+where I(code) is the idac current of the code, C the capacitance that one ramp sees with steer and both detectors attached, and t_d the delay from the crossing of Vref to the osc edge, interpolated linearly in the ramp slope S between the slopes of codes 0, 64 and 127. osc stays low while pd is high or unknown, and after pd falls the first rise comes after the wake time (stretch and bias settling) and one C1 ramp. The parameters are read at time zero from a text file (+cedtick_parameters=FILE, or the module parameter PARAMETERS), and a file with a missing, repeated or non-positive entry stops the simulation.
+
+| parameter | meaning | source |
+|---|---|---|
+| current CODE | charge current of each code, A | operating points of vi_bias and idac at codes 0 and 127 with iout held at 0.2 V through a steering switch, summed per code from the unit currents |
+| capacitance | C of one ramp, F | slope of the code-64 ramp on c1 between 0.1 and 0.3 V, against that code's current |
+| delay I SLOPE DELAY | t_d at the slopes of codes 0, 64 and 127, s | the same ramp runs, vref crossing to osc rise |
+| vref | V | the vref pin in the ramp runs |
+| wake | pd fall to the start of the first C1 ramp, s | a wake run with pd_stretch |
+
+The model bench makes these runs at the corner with the extracted timing core and compares the model with core runs. Since the model takes C from one ramp and the delay after the crossing, a ramp that does not start from vss or two capacitors of unequal size move the transistor period and not the model, and the planted fault capacitor_unit_on_c2 relies on this. `make model SWEEP=codes` makes the same block runs on the schematic of every block and sweeps the 128 codes. model/cedtick_osc_tt.txt, which the sequencer testbench reads, is a copy of the parameter file that `make model CORNER=tt` wrote (build/model/tt/cedtick_osc_tt.txt), and its first line says so. Note that it comes from the schematic, whose C is 3.33 pF against 3.41 pF with the drawn wiring, so at code 58 it runs at about 34.0 kHz where the extracted core runs at 32.8 kHz.
+
 ## Use
 
 Two commands set up a fresh machine and run the project. The first runs the tests, the second the main job, the whole sign-off of both configurations:
@@ -133,8 +151,10 @@ Other targets:
 | make layout | draws cedtick_timing into build/layout/cedtick_timing.gds and renders doc/cedtick_timing.png |
 | make crossed | runs each block's shortest bench at the crossed corners of bench/crossed.toml and writes doc/crossed_corners.rst (about 15 minutes on 8 cores) |
 | make seq | synthesises the sequencer and writes its SPICE netlist under build/seq |
-| make seq-bench | runs the sequencer testbench on the RTL and on the gate netlist |
-| make model, make datasheet | not built yet, see signoff/pending |
+| make seq-bench | runs the sequencer testbench around the real-number model on the RTL and on the gate netlist |
+| make model SWEEP=codes CORNER=tt | block runs of the corner on the schematic of every block (about 85 CPU-s), the model's parameter file, and the model's frequency at each of the 128 codes, printed and written to build/model/CORNER/sweep.csv |
+| make flow | takes cedtick_seq through the stock OpenROAD flow at the slow and fast corners and prints the route violations and the worst slacks (about 75 s) |
+| make datasheet | builds doc/datasheet.md and its plots from the last `signoff run signoff/cedtick.toml` (build/signoff/cedtick) |
 
 ## Verification
 
@@ -142,16 +162,18 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 
 | bench | kind | what it runs | rows |
 |---|---|---|---|
-| trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, beside which it runs 1.08 V, 1.32 V, 0 C and 70 C at that code (again at a new code if the check moves it); each core run ends at the third rise of osc and measures the two whole periods from the first; the frequencies at codes 0 and 127 come from the fit | freq_trimmed, supply_sensitivity, temp_drift, run_power |
+| trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, beside which it runs 1.08 V, 1.32 V, 0 C and 70 C at that code (again at a new code if the check moves it); each core run ends at the third rise of osc and measures the two whole periods from the first, and at 1.2 V starts with c1 100 mV below vref so that the first rise comes within a few microseconds; the frequencies at codes 0 and 127 come from the fit | freq_trimmed, supply_sensitivity, temp_drift, run_power |
 | wake | command, tools/wake.py | fits the code from the same two core runs as trim (with no check run, since the wake measures the frequency at that code), then powers the whole macro (core and synthesised sequencer at transistor level) up from zero with rst_n low, raises en at 40 us and runs to 550 us at the corner's own supply and temperature; beside it, two glitch decks from a running state drop en for 100 ns during count and across an osc rise in run | wake_ready, wake_settle, function_typical, function_corners, glitch_ready |
-| osc | deck, bench/osc.sp | core alone from a settled state at code 58, first rise to second, ending at the second rise (85 us at most), 30 mismatch samples with fixed seeds | duty_cycle |
+| osc | deck, bench/osc.sp | core alone from a settled state at code 58 with c1 starting 100 mV below vref, first rise to second, ending at the second rise (85 us at most), 30 mismatch samples with fixed seeds | duty_cycle |
 | pd | deck, bench/pd.sp | whole macro powered up from zero with rst_n low and en low, vdda, vddd and vref currents averaged over the last 100 us of 1 ms | pd_current, sequencer_leakage |
 | pd_blocks | deck, bench/pd_blocks.sp | the core's blocks powered up into power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
 | startup | deck, bench/startup.sp | vi_bias and idac from the zero-current state on a supply ramp, after a long and after a 1 us power-down, with the time of rdy and the line error at rdy | bias_startup |
 | current_mismatch | deck, bench/current_mismatch.sp | vi_bias and idac alone at code 58 with the detector units on vbp, 30 mismatch samples with fixed seeds | current_spread |
 | stretch | deck, bench/stretch.sp | pd_stretch alone with its load, after pd pulses of 5 ns, 100 ns and 10 us | pd_stretch |
-| logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) on the RTL and on the gate netlist in Icarus | logic_reset |
+| model | command, tools/model.py | idac current per code from operating points at codes 0 and 127 (vi_bias and idac alone), C from the slope of one ramp and the detector delay from the vref crossing to the osc rise at codes 0, 64 and 127 (vi_bias, idac and the timing core from a running state), the wake time (with pd_stretch); then the model in Icarus against core runs at codes 0, 64, 127 and the code fitted from those three, each measuring the whole period from the first rise | model_agreement |
+| logic | command, tools/logic.py | sequencer testbench (bench/seq_tb.sv) around the real-number model, on the RTL and on the gate netlist in Icarus | logic_bench, logic_reset |
+| flow | command, tools/flow.py | stock OpenROAD flow of cedtick_seq (flow/config.mk, flow/constraint.sdc) at the kit's slow and fast Liberty corners with a 5% derate | logic_route, logic_setup_slack, logic_hold_slack |
 | dac_steps | deck, bench/dac_steps.sp | vi_bias and idac alone, iout held at 0.2 V through a steering switch, operating points at codes 0 and 127; the current of each code is summed from the current of every unit instance, 30 mismatch samples with fixed seeds | dac_monotonic, dac_closure |
 | dac_codes | deck, bench/dac_codes.sp | the same circuit without mismatch, one operating point for each of the 128 codes with the trim pins at 0 or vdd | dac_decode, dac_sum |
 | xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation; signoff runs it only on request (`signoff sim`), so CI does not |
@@ -159,9 +181,11 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 
 Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty, current_spread and the four dac rows are the project's own rows for the cases of the design reviews. dac_steps sums the codes from two operating points a sample, because an operating point for every code costs about 1.3 s in ngspice, and dac_codes checks the decode and that sum code by code (doc/design_notes.rst).
 
-The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit and its check with the runs made beside it (on a stand-in for the core run), the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
+The flow bench runs the stock OpenROAD flow of $FLOW_HOME on one thread with flow/config.mk. The flow synthesises rtl/cedtick_seq.sv with its own Yosys script, so the routed netlist is not build/seq/cedtick_seq.v, which the gate-level and transistor benches simulate, although both come from the same RTL. It times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, which bound the macro's own corners, with a 5% derate each way (flow/constraint.sdc). osc is a clock of 30.5 us, en and rst_n are asynchronous and not timed, ready has an output delay of a fifth of the period, and pd is a level into the core's stretch. The flow stops after its final report, so no GDS is written, and its own `make lvs` is left out because it fails as installed.
 
-Three planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it. tests/faults/detector_d1_open.patch starts the metal4 column of d1 in the detector one channel low, which cuts the input pair's drains off the mirror load, and LVS of cedtick_timing must fail on it. The planted fault that moves a figure of the model, the model itself, the flow and the datasheet are listed in signoff/pending.
+The tests (`make test`) cover the period and duty extraction on synthetic square waves (known period and duty, swapped edges, truncated and garbled files, records shorter than two periods), the worst-case pick in both orders, the wake and glitch figures on synthetic waveforms, the code fit and its check with the runs made beside it (on a stand-in for the core run), the real-number model against a parameter file with a known answer and its refusal of short and garbled files, the slope and crossing measurements of the model bench, the parsing of the flow's reports, the sequencer testbench on RTL and gates, the SPICE converter of the sequencer netlist, and that the pd_blocks deck wires the blocks as cedtick_core does.
+
+Four planted faults are in place, each a patch that signoff applies to a copy of the project. tests/faults/ready_one_rise_early.patch raises ready at the third rise of osc, and the sequencer tests must fail on it. tests/faults/resistor_footer_polarity.patch drives the footer under the reference resistor with pd instead of pd_n, and the pd_current row must fail on it. tests/faults/detector_d1_open.patch starts the metal4 column of d1 in the detector one channel low, which cuts the input pair's drains off the mirror load, and LVS of cedtick_timing must fail on it. tests/faults/capacitor_unit_on_c2.patch wires the last unit of the capacitor array to c2 instead of c1, in the schematic and in the drawn pattern alike, so LVS still matches; the model takes C from one c1 ramp and cannot see it, and the model_agreement row must fail on it.
 
 ## Budget
 
