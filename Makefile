@@ -62,9 +62,12 @@ layout:
 crossed: deps seq layout
 	$(PYTHON) tools/crossed.py
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+datasheet: deps
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+* The cells of bench pd
+* cedtick_timing, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench trim
+* cedtick_timing, extracted by Magic

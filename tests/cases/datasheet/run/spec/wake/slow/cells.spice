@@ -1,0 +1,2 @@
+* The cells of bench wake
+* cedtick_timing, extracted by Magic
