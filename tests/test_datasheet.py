@@ -59,10 +59,10 @@ def test_pin_figures(sheet):
     text, _ = sheet
     assert "0.0011 to 0.02 nA in run" in text
     assert "0.002 to 0.009 nA in power-down" in text
-    assert "1.39 pC and 271 mV at fast" in text
+    assert "0.71 pC with 25 mV at slow and 1.39 pC with 271 mV at fast" in text
     assert "at least 2.902 us over the three corners" in text
     assert "after a 100 ns low pulse on en was 3.1 us" in text
-    assert "codes 58 at tt, 118 at slow, 7 at fast" in text
+    assert "codes 58 at tt, 118 at slow and 7 at fast" in text
 
 
 def test_plots_are_small(sheet):

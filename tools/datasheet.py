@@ -484,13 +484,18 @@ def render(sheet, figures):
     out.append("## Pins\n")
     vref_run = [wake[corner]["vref_run_na"] for corner in CORNERS]
     vref_pd = [power_down[corner]["vref_pd_na"] for corner in CORNERS]
-    kicks = "; ".join(f"{fmt(wake[corner]['vref_wake_pc'])} pC and {fmt(wake[corner]['vref_kick_mv'])} mV at {corner}" for corner in CORNERS)
+    charge = [wake[corner]["vref_wake_pc"] for corner in CORNERS]
+    kicks = [f"{fmt(wake[corner]['vref_wake_pc'])} pC with {fmt(wake[corner]['vref_kick_mv'])} mV at {corner}" for corner in CORNERS]
+    kicks = ", ".join(kicks[:-1]) + " and " + kicks[-1]
     pins = [["vdda", "supply", "analog supply, 1.08 to 1.32 V"],
             ["vddd", "supply", "sequencer supply, same range, kept apart so that the sequencer leakage is measured on its own"],
             ["vss", "supply", "ground"],
-            ["vref", "input", "0.4 V reference from the SoC, source resistance up to 100 kΩ (see below)"],
+            ["vref", "input", f"0.4 V reference from the SoC, source resistance up to 100 kΩ. Input current {fmt(min(vref_run))} to "
+                              f"{fmt(max(vref_run))} nA in run, {fmt(min(vref_pd))} to {fmt(max(vref_pd))} nA in power-down, "
+                              f"up to {fmt(max(charge))} pC at wake"],
             ["rst_n", "input", "asynchronous reset of the sequencer, active low"],
-            ["en", "input", "enable, the macro runs while en and rst_n are high; no minimum low time (see below)"],
+            ["en", "input", f"enable, the macro runs while en and rst_n are high. No minimum low time, a low pulse either leaves the "
+                            f"core running or powers it down for at least {fmt(min(stretch_min, glitch_min))} us"],
             ["trim[6:0]", "input", "frequency trim, I = (95 + code) I_u"],
             ["ready", "output", "high from the fourth oscillator rise after enable until disable"],
             ["clk_out", "output", "gated clock, whose first pulse is the fifth oscillator period"]]
@@ -513,8 +518,10 @@ def render(sheet, figures):
                "model, the schematic or the extracted layout. vi_bias, idac and pd_stretch have no layout, and the timing core "
                "is its extraction wherever a bench includes it. Rows marked stretch are printed and gate nothing.\n")
     out.append(table(header, characteristics(sheet.rows, sheet.values, sheet.pending, sheet.extracted, CHARACTERISTICS)) + "\n")
-    codes = ", ".join(f"{trim[corner]['code']} at {corner}" for corner in CORNERS)
-    ranges = ", ".join(f"{fmt(trim[corner]['code0_khz'])} to {fmt(trim[corner]['code127_khz'])} kHz at {corner}" for corner in CORNERS)
+    codes = [f"{trim[corner]['code']} at {corner}" for corner in CORNERS]
+    codes = ", ".join(codes[:-1]) + " and " + codes[-1]
+    ranges = [f"{fmt(trim[corner]['code0_khz'])} to {fmt(trim[corner]['code127_khz'])} kHz at {corner}" for corner in CORNERS]
+    ranges = ", ".join(ranges[:-1]) + " and " + ranges[-1]
     out.append(f"The trim bench chose codes {codes}. Over codes 0 to 127 the frequency spans {ranges}, from the fit of its two "
                f"runs. The model line below is the real-number model over all 128 codes at tt (model bench), and the points are "
                f"transistor-level core runs of the model bench and of the trim bench.\n")
