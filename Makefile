@@ -73,9 +73,8 @@ model: deps
 	@test "$(SWEEP)" = codes || { echo "make model: SWEEP=$(SWEEP) is not known, the only sweep is SWEEP=codes" >&2; exit 1; }
 	$(PYTHON) tools/model.py sweep --corner $(CORNER) --folder $(CURDIR)/build/model
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+datasheet: deps
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build
