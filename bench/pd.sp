@@ -33,8 +33,9 @@ xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
 
 * currents at the end of a 1 ms transient, once the floating nodes have charged
+* steps of up to 10 us, since nothing switches after the power-up and the nodes charge over hundreds of us
 .save i(vdda) i(vddd) i(vrefs)
-.tran 1u 1m 0 1u
+.tran 1u 1m 0 10u
 .meas tran ianalog avg i(vdda) from=900u to=1m
 .meas tran idigital avg i(vddd) from=900u to=1m
 .meas tran ireference avg i(vrefs) from=900u to=1m
