@@ -41,14 +41,14 @@ def test_characteristics_lines(sheet):
         "| pd_current | 1.281 (tt) | 1.281 | 1.671 (fast) | nA | ≤ 5 | 70 °C, 1.32 V | pd, tt, slow, fast | schematic, timing core extracted |",
         "| sequencer_leakage | 1.964 (slow) | 14.66 | 89.13 (fast) | nA | none (stretch) | 70 °C, 1.32 V | pd, tt, slow, fast | schematic, timing core extracted |",
         "| duty_cycle | 49.2 (tt) | 49.95 (mean) | 50.9 (tt) | % | ≥ 45 and ≤ 55 | 4 mismatch samples | osc, tt, 4 samples | schematic |",
-        "| period_jitter | - | 44.1 | - | ns | ≤ 100 (stretch) | corner | noise, tt | schematic |",
-        "| pd_stretch | 2.902 (fast) | 4.307 | 6.736 (slow) | us | ≥ 2 | corner | stretch, tt, slow, fast | schematic |",
-        "| bias_loop_pm | 67.65 (slow) | 70.63 | 71.47 (fast) | deg | ≥ 60 | corner | loop, tt, slow, fast | bench netlist |",
-        "| model_agreement | - | -0.42 | - | % | ≥ -2 and ≤ 2 | corner | model, tt | model |",
-        "| logic_bench |  | not measured, open in signoff/pending |  | failures | ≤ 0 | corner | logic | - |",
+        "| period_jitter | - | 44.1 | - | ns | ≤ 100 (stretch) | the corner's own supply and temperature | noise, tt | schematic |",
+        "| pd_stretch | 2.902 (fast) | 4.307 | 6.736 (slow) | us | ≥ 2 | the corner's own supply and temperature | stretch, tt, slow, fast | schematic |",
+        "| bias_loop_pm | 67.65 (slow) | 70.63 | 71.47 (fast) | deg | ≥ 60 | the corner's own supply and temperature | loop, tt, slow, fast | bench netlist |",
+        "| model_agreement | - | -0.42 | - | % | ≥ -2 and ≤ 2 | the corner's own supply and temperature | model, tt | model against the transistor core (model) |",
+        "| logic_bench |  | not measured, open in signoff/pending |  | failures | ≤ 0 | the corner's own supply and temperature | logic | - |",
         "| current_spread |  | 0.0095 (sigma/mean) |  |  | ≤ 0.015 | 4 mismatch samples | current_mismatch, tt, 4 samples | schematic |",
         "| tt | 58 | 50.93 | 142.4 | 172.9 |",
-        "| fast | 1.671 | 89.13 | 0.009 |",
+        "| fast | 1.671 | 89.13 | -0.009 |",
         "| period jitter | 44.1 | ns rms |",
     ]
     for line in expected:
@@ -57,8 +57,8 @@ def test_characteristics_lines(sheet):
 
 def test_pin_figures(sheet):
     text, _ = sheet
-    assert "0.0011 to 0.02 nA in run" in text
-    assert "0.002 to 0.009 nA in power-down" in text
+    assert "-0.02 to -0.0011 nA in run" in text
+    assert "-0.009 to -0.002 nA in power-down" in text
     assert "0.71 pC with 25 mV at slow and 1.39 pC with 271 mV at fast" in text
     assert "at least 2.902 us over the three corners" in text
     assert "after a 100 ns low pulse on en was 3.1 us" in text

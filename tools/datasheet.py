@@ -197,6 +197,8 @@ def source(records, bench, extracted):
             words.append("bench netlist")
         else:
             raise DatasheetError(f"bench {bench}: unknown netlist kind {kind!r} in values.csv")
+    if bench == "model":
+        return "model against the transistor core (" + ", ".join(words) + ")"
     return ", ".join(words)
 
 
@@ -218,7 +220,7 @@ def conditions(row):
         parts.append(" and ".join(f"{item:g} {unit}".strip() for item in values))
     if row.get("samples"):
         parts.append(f"{row['samples']} mismatch samples")
-    return ", ".join(parts) or "corner"
+    return ", ".join(parts) or "the corner's own supply and temperature"
 
 
 def fmt(value):
@@ -482,8 +484,9 @@ def render(sheet, figures):
     out.append(DIAGRAM)
 
     out.append("## Pins\n")
-    vref_run = [wake[corner]["vref_run_na"] for corner in CORNERS]
-    vref_pd = [power_down[corner]["vref_pd_na"] for corner in CORNERS]
+    # both benches count the current that the macro returns into the reference source, so the input current is its negative
+    vref_run = [-wake[corner]["vref_run_na"] for corner in CORNERS]
+    vref_pd = [-power_down[corner]["vref_pd_na"] for corner in CORNERS]
     charge = [wake[corner]["vref_wake_pc"] for corner in CORNERS]
     kicks = [f"{fmt(wake[corner]['vref_wake_pc'])} pC with {fmt(wake[corner]['vref_kick_mv'])} mV at {corner}" for corner in CORNERS]
     kicks = ", ".join(kicks[:-1]) + " and " + kicks[-1]
@@ -500,7 +503,7 @@ def render(sheet, figures):
             ["ready", "output", "high from the fourth oscillator rise after enable until disable"],
             ["clk_out", "output", "gated clock, whose first pulse is the fifth oscillator period"]]
     out.append(table(["pin", "direction", "function"], pins) + "\n")
-    out.append(f"vref drives MOS gates only. Its input current is {fmt(min(vref_run))} to {fmt(max(vref_run))} nA in run over the "
+    out.append(f"vref drives MOS gates only. Its input current, counted positive into the pin, is {fmt(min(vref_run))} to {fmt(max(vref_run))} nA in run over the "
                f"three corners (wake bench, over the last periods of the run) and {fmt(min(vref_pd))} to {fmt(max(vref_pd))} nA in "
                f"power-down at 70 °C and 1.32 V (pd bench). At wake the gain gate of vi_bias and its compensation capacitor empty "
                f"into it. The charge and the peak excursion of vref through the 100 kΩ source were {kicks} (wake bench). Another "
@@ -546,11 +549,11 @@ def render(sheet, figures):
     out.append(f"The whole macro waking at tt (wake bench), with rst_n released at {RESET_UNTIL * 1e6:g} us and en raised at "
                f"{ENABLE_AT * 1e6:g} us:\n")
     out.append("![wake at tt](datasheet_wake.png)\n")
-    lines = [[corner, fmt(power_down[corner]["ipd_na"]), fmt(power_down[corner]["seq_leak_na"]), fmt(power_down[corner]["vref_pd_na"])]
+    lines = [[corner, fmt(power_down[corner]["ipd_na"]), fmt(power_down[corner]["seq_leak_na"]), fmt(-power_down[corner]["vref_pd_na"])]
              for corner in CORNERS]
     out.append("Currents in power-down at 70 °C and 1.32 V (pd bench, averaged over the last 100 us of a 1 ms transient). The "
                "sequencer leakage on vddd is given apart from the analog current on vdda.\n")
-    out.append(table(["corner", "vdda, nA", "vddd (sequencer), nA", "vref, nA"], lines) + "\n")
+    out.append(table(["corner", "vdda, nA", "vddd (sequencer), nA", "vref input, nA"], lines) + "\n")
 
     out.append("## Period jitter (estimate)\n")
     out.append("The jitter below is an estimate from a `.noise` analysis and not a simulated figure. ngspice has no periodic noise "
