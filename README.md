@@ -84,7 +84,7 @@ Time of the same CI run, by bench (CPU-s as the command benches print it and as 
 | vdda | supply | analog supply, 1.08 to 1.32 V |
 | vddd | supply | sequencer supply, same range, kept apart so that its leakage is measured on its own |
 | vss | supply | ground |
-| vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates: in run it takes 0.002 nA at tt (0.02 nA at fast), in power-down under 0.01 nA at every corner. At wake the gain gate of vi_bias and its compensation capacitor empty into it, 1.30 pC with a 115 mV peak through 100 kOhm at tt, 0.71 pC and 25 mV at slow, 1.39 pC and 271 mV at fast (wake and pd benches of the CI run above; listed as vref_kick in signoff/pending). |
+| vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates only. Counted positive into the pin, its current is -0.020 to 0.0025 nA in run and 0.004 to 0.006 nA in power-down over the three corners. At wake the gain gate of vi_bias and its compensation capacitor empty into it, 1.30 pC with a 115 mV peak through 100 kOhm at tt, 0.71 pC and 25 mV at slow, 1.39 pC and 271 mV at fast (wake and pd benches of the CI run above; listed as vref_kick in signoff/pending). |
 | rst_n | input | asynchronous reset of the sequencer, low active |
 | en | input | enable; the macro runs while en and rst_n are high |
 | trim[6:0] | input | frequency trim, I = (95 + code) I_u with I_u = Vref/(80 R), trimmed per part |
@@ -178,8 +178,9 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 | dac_codes | deck, bench/dac_codes.sp | the same circuit without mismatch, one operating point for each of the 128 codes with the trim pins at 0 or vdd | dac_decode, dac_sum |
 | xdet_delay | deck, bench/xdet_delay.sp | one detector (schematic) at the ramp slopes of codes 0, 64 and 127, recovery, and the output held high until rdy | no row, characterisation; signoff runs it only on request (`signoff sim`), so CI does not |
 | timing | deck, bench/timing.sp, signoff/cedtick_timing.toml | the extracted timing core alone, fed 95 nA through a PMOS mirror | timing_duty |
+| noise | deck, bench/noise.sp | vi_bias, idac and both detectors (schematic) with c1 held at the trip point of its detector, .noise referred to c1, integrated from 32.768 kHz to the first stage's unity gain and divided by the ramp slope; an estimate of the period jitter, not a simulated figure | period_jitter (stretch, 100 ns budget) |
 
-Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty, current_spread and the four dac rows are the project's own rows for the cases of the design reviews. dac_steps sums the codes from two operating points a sample, because an operating point for every code costs about 1.3 s in ngspice, and dac_codes checks the decode and that sum code by code (doc/design_notes.rst).
+Rows named in signoff/cedtick.limits.toml are the specification's. pd_stretch, glitch_ready, timing_duty, current_spread and the four dac rows are the project's own rows for the cases of the design reviews, and period_jitter is the project's stretch row for the jitter estimate. dac_steps sums the codes from two operating points a sample, because an operating point for every code costs about 1.3 s in ngspice, and dac_codes checks the decode and that sum code by code (doc/design_notes.rst).
 
 The flow bench runs the stock OpenROAD flow of $FLOW_HOME on one thread with flow/config.mk. The flow synthesises rtl/cedtick_seq.sv with its own Yosys script, so the routed netlist is not build/seq/cedtick_seq.v, which the gate-level and transistor benches simulate, although both come from the same RTL. It times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, which bound the macro's own corners, with a 5% derate each way (flow/constraint.sdc). osc is a clock of 30.5 us, en and rst_n are asynchronous and not timed, ready has an output delay of a fifth of the period, and pd is a level into the core's stretch. The flow stops after its final report, so no GDS is written, and its own `make lvs` is left out because it fails as installed.
 
