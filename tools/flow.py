@@ -114,11 +114,9 @@ def run_flow():
     # one thread: the global placer spends seconds spinning threads on a design of 15 cells
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=1",
                str(target)]
+    # no clock limit of its own, because a loaded machine slows every step; signoff's bench time-out stays
     with open(WORK / "flow.log", "w") as log:
-        try:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=1200)
-        except subprocess.TimeoutExpired:
-            raise FlowError("the flow ran past 20 minutes") from None
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = (WORK / "flow.log").read_text().splitlines()[-15:]
         raise FlowError("the flow failed, see build/flow/flow.log:\n" + "\n".join(tail))

@@ -24,7 +24,7 @@ def run(level):
     if build.returncode != 0:
         sys.exit(f"iverilog failed on the {level} netlist:\n{build.stderr}")
     done = subprocess.run(["vvp", "-n", str(image), f"+cedtick_parameters={PARAMETERS}"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(f"vvp failed on the {level} netlist:\n{done.stdout}{done.stderr}")
     figures = {}
