@@ -22,17 +22,17 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'Core and osc decks end at the rise they measure, the trim bench runs supply and temperature beside its check, the wake bench fits without a check, and the drawn core signs off beside the macro in CI' (2026-12-20, 20:51 to 21:19 UTC, 1685 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for cedtick_timing and SIGNOFF OPEN for cedtick, with the model, logic-bench and flow rows open in signoff/pending. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks), and the leaf blocks vi_bias, idac and pd_stretch have no layout.
+The table below is from a run of `.ci/run` on a fresh clone of commit 'README: noise bench, vref pin currents counted into the pin; design note on the CI run over 30 minutes' (2026-12-21, 00:59 to 01:25 UTC, 1545 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. doc/datasheet.md and its plots were built by `make datasheet` in the same run. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
-| freq_trimmed | at least -1, at most 1 | % | 0.066 | -0.087 | 0.0108 | schematic |
-| supply_sensitivity | at most 1 | % | 0.0246 | 0.0356 | 0.0178 | schematic |
-| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.0246 | 0.0356 | 0.0178 | schematic |
+| freq_trimmed | at least -1, at most 1 | % | 0.0663 | -0.0863 | 0.0109 | schematic |
+| supply_sensitivity | at most 1 | % | 0.0244 | 0.0363 | 0.0177 | schematic |
+| supply_sensitivity_stretch (stretch) | at most 0.3 | % | 0.0244 | 0.0363 | 0.0177 | schematic |
 | temp_drift | at most 15 | % | 10.75 | 10.42 | 12 | schematic |
 | run_power | at most 0.6 | uW | 0.3641 | not run | not run | schematic |
-| pd_current | at most 5 | nA | 1.281 | 1.341 | 1.671 | schematic |
-| pd_current_stretch (stretch) | at most 1 | nA | 1.152 | 1.042 | 1.176 | schematic |
+| pd_current | at most 5 | nA | 1.278 | 1.34 | 1.672 | schematic |
+| pd_current_stretch (stretch) | at most 1 | nA | 1.151 | 1.042 | 1.175 | schematic |
 | sequencer_leakage (stretch) | none | nA | 14.66 | 1.964 | 89.13 | schematic |
 | wake_ready | at most 200 | us | 142.4 | 147.2 | 114 | schematic |
 | wake_settle | at most 1 | % | 0.0009381 | 0.0002387 | 0.0007659 | schematic |
@@ -41,12 +41,12 @@ The table below is from a run of `.ci/run` on a fresh clone of commit 'Core and 
 | duty_cycle | at least 45, at most 55 | % | 49.22 to 50.92 (30 samples) | not run | not run | schematic |
 | bias_loop_pm | at least 60 | deg | 70.63 | 67.65 | 71.47 | configured |
 | bias_startup | at most 100 | us | 34.23 | 65.49 | 27.91 | schematic |
-| model_agreement | at least -2, at most 2 | % | no value | not run | not run | - |
-| logic_bench | at most 0 | failures | no value | not run | not run | - |
+| model_agreement | at least -2, at most 2 | % | -0.1583 | not run | not run | schematic |
+| logic_bench | at most 0 | failures | 0 | not run | not run | configured |
 | logic_reset | at most 0 | outputs | 0 | not run | not run | configured |
-| logic_route | at most 0 | violations | no value | not run | not run | - |
-| logic_setup_slack | at least 0 | ns | no value | not run | not run | - |
-| logic_hold_slack | at least 0 | ns | no value | not run | not run | - |
+| logic_route | at most 0 | violations | 0 | not run | not run | configured |
+| logic_setup_slack | at least 0 | ns | 1.525e+04 | not run | not run | configured |
+| logic_hold_slack | at least 0 | ns | 0.1699 | not run | not run | configured |
 | pd_stretch (project) | at least 2 | us | 4.307 | 6.736 | 2.902 | schematic |
 | glitch_ready (project) | at most 200 | us | 140 | 147.3 | 113.1 | schematic |
 | pd_blocks (stretch) (project) | at most 3 | nA | 1.285 | 1.345 | 1.675 | schematic |
@@ -55,27 +55,33 @@ The table below is from a run of `.ci/run` on a fresh clone of commit 'Core and 
 | dac_closure (project) | at least -0.5, at most 0.5 | LSB | -0.09769 to -0.08591 (30 samples) | not run | not run | schematic |
 | dac_decode (project) | at most 0 | steps | 0 | not run | not run | schematic |
 | dac_sum (project) | at most 0.25 | LSB | 0.09403 | not run | not run | schematic |
+| period_jitter (stretch) (project) | at most 100 | ns | 44.14 | not run | not run | schematic |
 | timing_duty (project) | at least 45, at most 55 | % | 49.96 | 49.97 | 49.95 | layout |
 
-The trim bench fitted codes 58, 118 and 7 at tt, slow and fast, whose ranges run from 20.79 to 46.44 kHz, 15.18 to 33.99 kHz and 30.55 to 68.01 kHz over codes 0 to 127. At the crossed corners of passives against transistors the codes are 8 (ss devices, bcs passives) and 116 (ff devices, wcs passives), see doc/crossed_corners.rst. In the same CI run `make wake CORNER=ss TEMP=0` fitted code 109 and gave ready 146.82 us after enable with 10 clean periods, and `make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80` gave 38.80 kHz.
+The trim bench fitted codes 58, 118 and 7 at tt, slow and fast, whose ranges run from 20.79 to 46.44 kHz, 15.18 to 33.99 kHz and 30.55 to 68.01 kHz over codes 0 to 127. At the crossed corners of passives against transistors the codes are 8 (ss devices, bcs passives) and 116 (ff devices, wcs passives), see doc/crossed_corners.rst. The model bench fitted code 58 at tt from its own core runs at codes 0, 64 and 127, and its model ran 0.16% fast at code 0, 0.07% at code 58, 0.11% at code 64 and within 0.001% at code 127 (20.86, 32.81, 34.04 and 46.51 kHz against 20.83, 32.79, 34.00 and 46.51 kHz). The flow routed cedtick_seq with no violation, with worst hold slacks of 0.418 ns at slow and 0.170 ns at fast and setup slacks near 15.25 us. In the same CI run `make wake CORNER=ss TEMP=0` fitted code 109 and gave ready 146.82 us after enable with 10 clean periods, and `make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80` gave 38.80 kHz.
 
 Time of the same CI run, by bench (CPU-s as the command benches print it and as ngspice reports its analysis time; where a deck reports none, the wall time of each run under the load of the whole run, summed, which bounds its CPU time from above):
 
 | bench | runs | time, s |
 |---|---|---|
-| trim | 3 corners | 669, 689 and 650 CPU at tt, slow and fast |
-| wake | 3 corners | 1579, 1647 and 1560 CPU |
-| osc | 30 samples | 3254 CPU |
-| pd | 6 (3 corners at 27 and 70 C) | 806 CPU |
-| startup | 3 | 432 CPU |
-| pd_blocks | 3 | 122 CPU |
-| current_mismatch | 30 samples | 333 wall |
-| dac_steps | 30 samples | 190 wall |
-| dac_codes | 1 | 242 wall |
-| stretch, loop, logic | 3, 3, 1 | 36, 6 and 1 wall |
-| timing (cedtick_timing) | 3 | 273 CPU |
-| make wake CORNER=ss TEMP=0 | fit and wake | 947 CPU |
-| make sim | 1 | 88 CPU |
+| trim | 3 corners | 574, 604 and 554 CPU at tt, slow and fast |
+| wake | 3 corners | 1431, 1484 and 1440 CPU |
+| osc | 30 samples | 2407 CPU |
+| pd | 6 (3 corners at 27 and 70 C) | 515 CPU |
+| startup | 3 | 465 CPU |
+| model | 1 (tt) | 240 CPU, and 249 CPU for its planted fault |
+| pd_blocks | 3 | 106 CPU |
+| current_mismatch | 30 samples | 309 wall |
+| dac_steps | 30 samples | 159 wall |
+| dac_codes | 1 | 200 wall |
+| flow | 1 | 67 CPU (90 wall) |
+| noise | 1 | 29 CPU |
+| stretch, loop, logic | 3, 3, 1 | 26, 6 and 1 wall |
+| timing (cedtick_timing) | 3 | 265 CPU |
+| make wake CORNER=ss TEMP=0 | fit and wake | 850 CPU |
+| make sim | 1 | 69 CPU |
+
+The wake benches are the longest chain of the run, 22 minutes from their start 91 s in. The earlier CI run with the model, the flow and the noise bench took 1837 s (doc/design_notes.rst).
 
 ## Pins
 
