@@ -16,6 +16,9 @@ module cedtick_osc #(
   real delay [0:2];
   bit  have_current [0:127];
   bit  have_delay [0:2];
+  bit  have_vref;
+  bit  have_capacitance;
+  bit  have_wake;
 
   // detector and latch delay, linear in the ramp slope between the three measured slopes
   function automatic real detector_delay(input real ramp_slope);
@@ -78,10 +81,12 @@ module cedtick_osc #(
         found = $fscanf(file, "%g", value);
         if (found != 1)
           $fatal(1, "cedtick_osc: no value for %0s in %0s", key, path);
+        if ((key == "vref" && have_vref) || (key == "capacitance" && have_capacitance) || (key == "wake" && have_wake))
+          $fatal(1, "cedtick_osc: %0s given twice in %0s", key, path);
         case (key)
-          "vref":        vref = value;
-          "capacitance": capacitance = value;
-          "wake":        wake = value;
+          "vref":        begin vref = value; have_vref = 1'b1; end
+          "capacitance": begin capacitance = value; have_capacitance = 1'b1; end
+          "wake":        begin wake = value; have_wake = 1'b1; end
           default:       $fatal(1, "cedtick_osc: unknown parameter %0s in %0s", key, path);
         endcase
         seen++;

@@ -75,6 +75,15 @@ def test_duplicate_code_fails(tmp_path):
         model.run_model(path, tmp_path)
 
 
+def test_repeated_value_hiding_a_missing_one_fails(tmp_path):
+    lines = (CASES / "model_known.txt").read_text().splitlines()
+    lines = [line.replace("wake ", "vref ") if line.startswith("wake ") else line for line in lines]
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sim.SimulationError):
+        model.run_model(path, tmp_path)
+
+
 def test_model_log_is_checked():
     line = "code {0} period_s 3.0e-05 first_s 4.0e-05 function_s {1}\n"
     good = "".join(line.format(code, "3.0e-05") for code in range(128))
