@@ -22,7 +22,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'README: noise bench, vref pin currents counted into the pin; design note on the CI run over 30 minutes' (2026-12-21, 00:59 to 01:25 UTC, 1545 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. doc/datasheet.md and its plots were built by `make datasheet` in the same run. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
+The table below is from a run of `.ci/run` on a fresh clone of commit 'README: noise bench, vref pin currents counted into the pin; design note on the CI run over 30 minutes' (2026-12-21, 00:59 to 01:25 UTC, 1545 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. doc/datasheet.md and its plots were built by `make datasheet` in the same run. A later run of `.ci/run` on a fresh clone of commit 'Model stops on a repeated vref, capacitance or wake, which could hide a missing one' (01:26 to 01:53 UTC, 1586 s) ended SIGNOFF PASS for both with the same table. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ Two commands set up a fresh machine and run the project. The first runs the test
     make test
     make signoff
 
-Both install the Python packages of requirements.txt first (numpy, scipy, pytest, matplotlib and klayout, all served from PyPI) and build the sequencer netlist from source, and `make signoff` draws the timing core. The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Magic and Netgen (which signoff runs for LVS and extraction), KLayout's Python module, the IHP SG13G2 PDK under $PDK_ROOT, and signoff, the sign-off command of this workplace. The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that the macro is not signed off.
+Both install the Python packages of requirements.txt first (numpy, scipy, pytest, matplotlib and klayout, all served from PyPI) and build the sequencer netlist from source, and `make signoff` draws the timing core. The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Magic and Netgen (which signoff runs for LVS and extraction), KLayout's Python module, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME (for the flow bench), the IHP SG13G2 PDK under $PDK_ROOT, and signoff, the sign-off command of this workplace. The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that the macro is not signed off.
 
 Other targets:
 
@@ -159,7 +159,7 @@ Other targets:
 | make seq | synthesises the sequencer and writes its SPICE netlist under build/seq |
 | make seq-bench | runs the sequencer testbench around the real-number model on the RTL and on the gate netlist |
 | make model SWEEP=codes CORNER=tt | block runs of the corner on the schematic of every block (about 85 CPU-s), the model's parameter file, and the model's frequency at each of the 128 codes, printed and written to build/model/CORNER/sweep.csv |
-| make flow | takes cedtick_seq through the stock OpenROAD flow at the slow and fast corners and prints the route violations and the worst slacks (about 75 s) |
+| make flow | takes cedtick_seq through the stock OpenROAD flow at the slow and fast corners and prints the route violations and the worst slacks (about 80 s) |
 | make datasheet | builds doc/datasheet.md and its plots from the last `signoff run signoff/cedtick.toml` (build/signoff/cedtick) |
 
 ## Verification
