@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-20 21:21 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
+Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the three sign-off corners leave out. The runs are not part of CI. This page is written by ``python3 tools/crossed.py`` from its runs of 2026-12-21 01:57 UTC (``signoff sim bench/crossed.toml``, schematic of vi_bias, idac and pd_stretch, and the timing core as signoff/cedtick.toml gives it, no mismatch). The trim bench ran at the two crossings of passives against transistors only, where it sets the code range.
 
 .. list-table::
    :header-rows: 1
@@ -33,13 +33,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.3407 nA
+     - 1.3403 nA
      - at most 5
      - met on the schematic
    * - ss_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.0423 nA
+     - 1.0417 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ss_cold_high
@@ -75,13 +75,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.3407 nA
+     - 1.3403 nA
      - at most 5
      - met on the schematic
    * - ss_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.0423 nA
+     - 1.0417 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ss_hot_low
@@ -117,13 +117,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.671 nA
+     - 1.6723 nA
      - at most 5
      - met on the schematic
    * - ff_hot_low
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.176 nA
+     - 1.1746 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_hot_low
@@ -159,13 +159,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.671 nA
+     - 1.6723 nA
      - at most 5
      - met on the schematic
    * - ff_cold_high
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.176 nA
+     - 1.1746 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_cold_high
@@ -201,13 +201,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.3407 nA
+     - 1.3406 nA
      - at most 5
      - met on the schematic
    * - ss_bcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.0423 nA
+     - 1.0422 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ss_bcs
@@ -243,13 +243,13 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current
-     - 1.6719 nA
+     - 1.6727 nA
      - at most 5
      - met on the schematic
    * - ff_wcs
      - startup, loop, xdet_delay, timing, stretch, pd
      - pd_current_stretch
-     - 1.1759 nA
+     - 1.1743 nA
      - at most 1
      - missed on the schematic (stretch)
    * - ff_wcs
@@ -285,19 +285,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ss_bcs
      - trim
      - freq_trimmed
-     - 0.261 %
+     - 0.2614 %
      - at least -1, at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity
-     - 0.0479 %
+     - 0.0476 %
      - at most 1
      - met on the schematic
    * - ss_bcs
      - trim
      - supply_sensitivity_stretch
-     - 0.0479 %
+     - 0.0476 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ss_bcs
@@ -321,19 +321,19 @@ Each block's shortest bench was run once at the crossings of process, passives, 
    * - ff_wcs
      - trim
      - freq_trimmed
-     - 0.0941 %
+     - 0.0955 %
      - at least -1, at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity
-     - 0.0265 %
+     - 0.0251 %
      - at most 1
      - met on the schematic
    * - ff_wcs
      - trim
      - supply_sensitivity_stretch
-     - 0.0265 %
+     - 0.0251 %
      - at most 0.3
      - met on the schematic (stretch)
    * - ff_wcs
