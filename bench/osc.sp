@@ -28,12 +28,8 @@ rt6 trims6 trim6 1k
 xcore vdda 0 vref pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc cedtick_core
 xload oscb osc vdda 0 sg13g2_inv_1
 
-* the latch starts parked, the stretch released and rdy high, so that the operating point is neither metastable nor stuck in power-down
-* c1 starts 100 mV below vref with the latch set to charge it, so the first rise, where the measured period starts,
-* comes within a few us. The latch nodes are named once as in the schematic and once as in the flat extraction,
-* and ngspice passes over the pair that does not exist.
+* the latch starts parked, the stretch released and rdy high, so that the operating point is neither metastable nor stuck in power-down, and the first period, which starts from that point, is not measured
 .ic v(xcore.xtiming.q)=0 v(xcore.xtiming.qb)={vdd} v(xcore.xstretch.s)=0 v(xcore.xstretch.s_n)={vdd} v(xcore.xbias.xloop.ready_q)={vdd} v(xcore.xbias.xloop.ready_qn)=0
-.ic v(xcore.xtiming.c1)=0.3 v(xcore.xtiming.xlatch_q0)=0 v(xcore.xtiming.xlatch_qi)={vdd}
 .save v(osc) i(vdda) v(vdda)
 * the run ends a few ns after the second measured rise of osc, or at 85 us
 .meas tran osc_end when v(osc)='0.9*vdd' rise=2

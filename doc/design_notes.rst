@@ -233,7 +233,10 @@ CI still over 30 minutes after the step ceiling
    With the 200 ns ceiling a CI run on a fresh clone took 2595 s against 2700 s. The run was bound by CPU time rather than by its longest chain: the trim and wake benches alone took 4669 and 6717 CPU-s over the three corners. Every core run lasted a fixed time sized for four rises at the longest period of the slow corner (224 us at code 40, 296 us at code 7 at the fast corner), the osc deck ran 85 us where its second rise comes near 59 us, and the wake bench repeated the check run that the trim bench makes at each corner. The core and osc decks now end at the rise they need, through .option autostop on a .meas of that rise, with the old stop as the bound; the core runs measure the two whole periods from the first rise of osc, since in the trim runs at tt the first whole period matched the next two within 14 ppm. In the trim runs at the crossings of doc/crossed_corners.rst the two measured periods differed by at most 121 ppm (ff devices, wcs passives, 1.32 V), where the bias still settles from the supply step, which is 0.012% of frequency. ngspice in batch mode runs a deck that has .meas lines a second time after its control block, so those control blocks end with quit. The wake bench takes its code from the fit alone, since the wake measures the frequency at that code itself, and the trim bench makes its supply and temperature runs beside the check, again only if the check moves the code. On an idle machine the trim bench at tt then took 562 CPU-s against 1341 in the CI run, with the same code and figures within 0.001 percentage points (signoff sim trim --corner tt), and an osc sample 54 CPU-s. The wake bench at tt took 1472 CPU-s, most of it in its 550 us deck of the whole macro, whose step stays near 27 ns between edges. The sign-off of the drawn core now runs beside the macro's in CI. The next CI run on a fresh clone took 1685 s, with the same trim codes, the frequency, supply and drift figures within 0.001 percentage points of the run before and the wake, duty and power-down figures unchanged; the wake benches, about 25 minutes of wall time from their start, were its longest chain.
 
 CI over 30 minutes with the model, the flow and the noise bench
-   The first CI run with the model bench and its fault, the flow, the noise bench and the datasheet took 1837 s on a fresh clone. It ended SIGNOFF PASS, but the run was bound by CPU time and by the wake benches, which signoff started only once the six pd runs of 1 ms had freed their slots (138 to 163 s in) and which then ran 1526 to 1564 s. Each core run at 1.2 V and each osc sample also spent its first 28 us on a c2 ramp and a c1 ramp before the first rise, because the latch came out of the operating point with c2 charging. The pd deck now takes steps of up to 10 us, since nothing switches after the power-up, and its currents moved by at most 0.2% at tt (29 s a run on an idle machine). The core runs at 1.2 V and the osc deck set the latch nodes q0 and qi and start c1 100 mV below vref, so the first rise comes within 5 us. The trim bench at tt then took 587 CPU-s against 669, with the same code, the frequency error at 0.0663% against 0.066% and the drift at 10.7522% against 10.75%, and an osc run at tt took 52 s against 58 with the same frequency and a duty cycle 0.001 percentage points lower. The supply runs of the trim bench keep their start, because their first rise would then follow the supply step within 3 us.
+   The first CI run with the model bench and its fault, the flow, the noise bench and the datasheet took 1837 s on a fresh clone. It ended SIGNOFF PASS, but the run was bound by CPU time and by the wake benches, which signoff started only once the six pd runs of 1 ms had freed their slots (138 to 163 s in) and which then ran 1526 to 1564 s. Each core run at 1.2 V and each osc sample also spent its first 28 us on a c2 ramp and a c1 ramp before the first rise, because the latch came out of the operating point with c2 charging. The pd deck now takes steps of up to 10 us, since nothing switches after the power-up, and its currents moved by at most 0.2% at tt (29 s a run on an idle machine). The core runs at 1.2 V set the latch nodes q0 and qi and start c1 100 mV below vref, so the first rise comes within 5 us. The trim bench at tt then took 587 CPU-s against 669, with the same code, the frequency error at 0.0663% against 0.066% and the drift at 10.7522% against 10.75%. The supply runs of the trim bench keep their start, because their first rise would then follow the supply step within 3 us.
+
+Latch names in the osc deck
+   The osc deck took the same start as the core runs, with the latch nodes named as in the flat extraction (xlatch_q0), and the CI runs passed because they simulate the extracted core. On the schematic (signoff sim with --schematic) ngspice stopped on an .ic syntax error, since a plain deck cannot choose between the two names and a name that does not exist under a subcircuit is an error. The osc deck keeps its earlier start, which costs about a tenth of its run time (52 s against 58 s a sample at tt), and only the command benches, which read the netlist, set the latch nodes.
 
 Clock limit on a loaded machine
    Each ngspice run of the command benches had a time-out of its own (15 minutes). With every bench of a sign-off running at once on 8 cores, and other runs beside it, a 224 us core run at the fast corner passed it and the trim and wake benches stopped at fast. The runs now have no clock limit of their own, and the bench time-out that signoff applies (45 minutes) stays as the outer bound.

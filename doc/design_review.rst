@@ -172,7 +172,7 @@ Review of the revised plan
    * - V4
      - The first cut spent 137 CPU-minutes, and the revision adds the model, the glitch runs, the timing block's checks and the DAC sweep, with extraction slowing the core runs.
      - serious
-     - Ends of the trim range come from the fit. Each core run ends at the third rise of osc and the osc deck at its second (85 us at most), the trim bench makes its supply and temperature runs beside its check, the wake bench takes the code from the fit without a check, the glitch cases run on short decks of their own beside the wake run, and the drawn core signs off beside the macro. The core runs at 1.2 V and the osc deck start with c1 100 mV below vref, and the pd deck takes steps of up to 10 us. With the model bench and its fault, the flow and the noise bench added, a CI run on a fresh clone took 1545 s (doc/design_notes.rst).
+     - Ends of the trim range come from the fit. Each core run ends at the third rise of osc and the osc deck at its second (85 us at most), the trim bench makes its supply and temperature runs beside its check, the wake bench takes the code from the fit without a check, the glitch cases run on short decks of their own beside the wake run, and the drawn core signs off beside the macro. The core runs at 1.2 V start with c1 100 mV below vref, and the pd deck takes steps of up to 10 us. With the model bench and its fault, the flow and the noise bench added, a CI run on a fresh clone took 1545 s (doc/design_notes.rst).
      - CPU times of every bench and the CI wall time in the README
    * - V5
      - The port table gave cedtick_timing an rdy pin but steer, xdet and srlatch had none, so rdy would reach no device while LVS and the wake bench still passed.

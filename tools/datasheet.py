@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from tools.results_table import limit  # noqa: E402
 from tools.wake import ENABLE_AT, RESET_UNTIL  # noqa: E402
 from tools.waveform import WaveformError, read_table  # noqa: E402
 
@@ -203,13 +204,7 @@ def source(records, bench, extracted):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    text = " and ".join(parts) or "none"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return limit(row) + (" (stretch)" if row.get("stretch") else "")
 
 
 def conditions(row):

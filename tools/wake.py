@@ -1,4 +1,3 @@
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tools import sim  # noqa: E402
+from tools import core, sim  # noqa: E402
 from tools.core import TARGET_HZ, fit, predict  # noqa: E402
 from tools.waveform import WaveformError, crossings  # noqa: E402
 
@@ -138,9 +137,8 @@ def sequencer_state(state, netlist=None):
 
 
 def latch_node(netlist, name):
-    """A node of the timing core's latch, in the schematic's hierarchy or in the flat extracted netlist."""
-    flat = re.search(rf"(?m)\bxlatch_{name}\b", Path(netlist).read_text())
-    return f"xmacro.xcore.xtiming.xlatch{'_' if flat else '.'}{name}"
+    """A node of the timing core's latch in the whole macro, in the schematic's hierarchy or in the flat extraction."""
+    return f"xmacro.xcore.{core.latch_node(netlist, name)}"
 
 
 def glitch_body(code, state, c1_start, end, stop, netlist, en_fall=None):

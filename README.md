@@ -170,7 +170,7 @@ Every figure comes from a transistor-level ngspice run with junction areas. sign
 |---|---|---|---|
 | trim | command, tools/trim.py | fits the code at 27 C and 1.2 V from two core runs against 1/I(code) and checks it with a third, beside which it runs 1.08 V, 1.32 V, 0 C and 70 C at that code (again at a new code if the check moves it); each core run ends at the third rise of osc and measures the two whole periods from the first, and at 1.2 V starts with c1 100 mV below vref so that the first rise comes within a few microseconds; the frequencies at codes 0 and 127 come from the fit | freq_trimmed, supply_sensitivity, temp_drift, run_power |
 | wake | command, tools/wake.py | fits the code from the same two core runs as trim (with no check run, since the wake measures the frequency at that code), then powers the whole macro (core and synthesised sequencer at transistor level) up from zero with rst_n low, raises en at 40 us and runs to 550 us at the corner's own supply and temperature; beside it, two glitch decks from a running state drop en for 100 ns during count and across an osc rise in run | wake_ready, wake_settle, function_typical, function_corners, glitch_ready |
-| osc | deck, bench/osc.sp | core alone from a settled state at code 58 with c1 starting 100 mV below vref, first rise to second, ending at the second rise (85 us at most), 30 mismatch samples with fixed seeds | duty_cycle |
+| osc | deck, bench/osc.sp | core alone from a settled state at code 58, first rise to second, ending at the second rise (85 us at most), 30 mismatch samples with fixed seeds | duty_cycle |
 | pd | deck, bench/pd.sp | whole macro powered up from zero with rst_n low and en low, vdda, vddd and vref currents averaged over the last 100 us of 1 ms | pd_current, sequencer_leakage |
 | pd_blocks | deck, bench/pd_blocks.sp | the core's blocks powered up into power-down, each on a supply of its own, current of each block | pd_blocks (stretch, 3 nA budget) |
 | loop | deck, bench/loop.sp | V-to-I loop broken at the OTA input with two-sided (Tian) injection, AC | bias_loop_pm |
