@@ -22,7 +22,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'README: noise bench, vref pin currents counted into the pin; design note on the CI run over 30 minutes' (2026-12-21, 00:59 to 01:25 UTC, 1545 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. doc/datasheet.md and its plots were built by `make datasheet` in the same run. A later run of `.ci/run` on a fresh clone of commit 'Model stops on a repeated vref, capacitance or wake, which could hide a missing one' (01:26 to 01:53 UTC, 1586 s) ended SIGNOFF PASS for both with the same table. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
+The table below is from a run of `.ci/run` on a fresh clone of commit 'osc deck keeps its earlier start, since the flat latch names stopped it on the schematic; wake and datasheet reuse the latch name and limit helpers' (2026-12-21, 02:32 to 03:01 UTC, 1741 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. doc/datasheet.md and its plots were built by `make datasheet` in the same run. Two earlier CI runs of this revision, with the osc deck started 100 mV below vref (00:59 UTC, 1545 s, and 01:26 UTC, 1586 s), gave the same table. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
@@ -64,24 +64,24 @@ Time of the same CI run, by bench (CPU-s as the command benches print it and as 
 
 | bench | runs | time, s |
 |---|---|---|
-| trim | 3 corners | 574, 604 and 554 CPU at tt, slow and fast |
-| wake | 3 corners | 1431, 1484 and 1440 CPU |
-| osc | 30 samples | 2407 CPU |
-| pd | 6 (3 corners at 27 and 70 C) | 515 CPU |
-| startup | 3 | 465 CPU |
-| model | 1 (tt) | 240 CPU, and 249 CPU for its planted fault |
-| pd_blocks | 3 | 106 CPU |
-| current_mismatch | 30 samples | 309 wall |
-| dac_steps | 30 samples | 159 wall |
-| dac_codes | 1 | 200 wall |
-| flow | 1 | 67 CPU (90 wall) |
-| noise | 1 | 29 CPU |
-| stretch, loop, logic | 3, 3, 1 | 26, 6 and 1 wall |
-| timing (cedtick_timing) | 3 | 265 CPU |
-| make wake CORNER=ss TEMP=0 | fit and wake | 850 CPU |
-| make sim | 1 | 69 CPU |
+| trim | 3 corners | 570, 585 and 554 CPU at tt, slow and fast |
+| wake | 3 corners | 1596, 1657 and 1585 CPU |
+| osc | 30 samples | 3340 CPU |
+| pd | 6 (3 corners at 27 and 70 C) | 579 CPU |
+| startup | 3 | 523 CPU |
+| model | 1 (tt) | 287 CPU, and 248 CPU for its planted fault |
+| pd_blocks | 3 | 125 CPU |
+| current_mismatch | 30 samples | 370 wall |
+| dac_steps | 30 samples | 218 wall |
+| dac_codes | 1 | 278 wall |
+| flow | 1 | 74 CPU (92 wall) |
+| noise | 1 | 50 CPU |
+| stretch, loop, logic | 3, 3, 1 | 31, 7 and 1 wall |
+| timing (cedtick_timing) | 3 | 296 CPU |
+| make wake CORNER=ss TEMP=0 | fit and wake | 1012 CPU |
+| make sim | 1 | 77 CPU |
 
-The wake benches are the longest chain of the run, 22 minutes from their start 91 s in. The earlier CI run with the model, the flow and the noise bench took 1837 s (doc/design_notes.rst).
+The wake benches are the longest chain of the run, 25 minutes from their start 101 s in. The earlier CI run with the model, the flow and the noise bench took 1837 s (doc/design_notes.rst).
 
 ## Pins
 
