@@ -38,8 +38,10 @@ def test_characteristics_lines(sheet):
     lines = text.splitlines()
     expected = [
         "| freq_trimmed | -0.087 (slow) | 0.066 | 0.066 (tt) | % | at least -1, at most 1 | 27 °C, 1.2 V | trim, tt, slow, fast | schematic, timing core extracted |",
-        "| pd_current | 1.281 (tt) | 1.281 | 1.671 (fast) | nA | at most 5 | 70 °C, 1.32 V | pd, tt, slow, fast | schematic, timing core extracted |",
+        "| pd_current | 1.281 (tt) | 1.281 | 1.671 (fast) | nA | at most 5 | 70 °C, 1.32 V, averaged from 0.9 to 1 ms after power-up "
+        "while the current still falls, an upper bound on the settled current | pd, tt, slow, fast | schematic, timing core extracted |",
         "| sequencer_leakage | 1.964 (slow) | 14.66 | 89.13 (fast) | nA | none (stretch) | 70 °C, 1.32 V | pd, tt, slow, fast | schematic, timing core extracted |",
+        "| rst_n | input | asynchronous reset of the sequencer, active low. Hold low until vdda and vddd are both within 1.08 to 1.32 V |",
         "| duty_cycle | 49.2 (tt) | 49.95 (mean) | 50.9 (tt) | % | at least 45, at most 55 | 4 mismatch samples | osc, tt, 4 samples | schematic |",
         "| period_jitter | - | 44.1 | - | ns | at most 100 (stretch) | the corner's own supply and temperature | noise, tt | schematic |",
         "| pd_stretch | 2.902 (fast) | 4.307 | 6.736 (slow) | us | at least 2 | the corner's own supply and temperature | stretch, tt, slow, fast | schematic |",

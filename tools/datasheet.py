@@ -32,6 +32,10 @@ CHARACTERISTICS = ["freq_trimmed", "supply_sensitivity", "temp_drift", "duty_cyc
                    "pd_current_stretch", "sequencer_leakage", "wake_ready", "wake_settle", "function_typical", "function_corners",
                    "glitch_ready", "pd_stretch", "bias_startup", "bias_loop_pm", "model_agreement"]
 
+# the pd deck averages while the leakage still falls
+PD_WINDOW = "averaged from 0.9 to 1 ms after power-up while the current still falls, an upper bound on the settled current"
+ROW_CONDITIONS = {"pd_current": PD_WINDOW, "pd_current_stretch": PD_WINDOW}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -215,6 +219,8 @@ def conditions(row):
         parts.append(" and ".join(f"{item:g} {unit}".strip() for item in values))
     if row.get("samples"):
         parts.append(f"{row['samples']} mismatch samples")
+    if row["name"] in ROW_CONDITIONS:
+        parts.append(ROW_CONDITIONS[row["name"]])
     return ", ".join(parts) or "the corner's own supply and temperature"
 
 
@@ -491,7 +497,8 @@ def render(sheet, figures):
             ["vref", "input", f"0.4 V reference from the SoC, source resistance up to 100 kΩ. Input current {fmt(min(vref_run))} to "
                               f"{fmt(max(vref_run))} nA in run, {fmt(min(vref_pd))} to {fmt(max(vref_pd))} nA in power-down, "
                               f"up to {fmt(max(charge))} pC at wake"],
-            ["rst_n", "input", "asynchronous reset of the sequencer, active low"],
+            ["rst_n", "input", "asynchronous reset of the sequencer, active low. Hold low until vdda and vddd are both within "
+                               "1.08 to 1.32 V"],
             ["en", "input", f"enable, the macro runs while en and rst_n are high. No minimum low time, a low pulse either leaves the "
                             f"core running or powers it down for at least {fmt(min(stretch_min, glitch_min))} us"],
             ["trim[6:0]", "input", "frequency trim, I = (95 + code) I_u"],
@@ -521,8 +528,10 @@ def render(sheet, figures):
     ranges = [f"{fmt(trim[corner]['code0_khz'])} to {fmt(trim[corner]['code127_khz'])} kHz at {corner}" for corner in CORNERS]
     ranges = ", ".join(ranges[:-1]) + " and " + ranges[-1]
     out.append(f"The trim bench chose codes {codes}. Over codes 0 to 127 the frequency spans {ranges}, from the fit of its two "
-               f"runs. The model line below is the real-number model over all 128 codes at tt (model bench), and the points are "
-               f"transistor-level core runs of the model bench and of the trim bench.\n")
+               f"runs. The code range serves the trim at 27 °C. At the fast corner at 70 °C and at the slow corner at 0 °C it does "
+               f"not reach 32.768 kHz, so a retrim there leaves the clock outside 1 % of it. The model line below is the real-number "
+               f"model over all 128 codes at tt (model bench), and the points are transistor-level core runs of the model bench "
+               f"and of the trim bench.\n")
     out.append("![frequency against trim code](datasheet_code.png)\n")
     out.append("Frequency at the trimmed code of each corner over supply at 27 °C and over temperature at 1.2 V (trim bench):\n")
     out.append("![frequency against supply and temperature](datasheet_drift.png)\n")
@@ -537,6 +546,9 @@ def render(sheet, figures):
                "and the first C1 ramp starts at rdy. The first rise of osc ends that ramp, ready rises at the fourth rise, and "
                "clk_out starts with the fifth period. On disable the sequencer waits for osc low with the clock gate closed "
                "before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.\n")
+    out.append("The sequencer has no power-on reset of its own. With rst_n high while the supplies ramp, it starts in an unknown "
+               "state and pd can fall before vdda reaches 1.08 V, so the core starts below its supply range and ready can rise "
+               "onto periods more than 1 % from steady state.\n")
     lines = [[corner, int(wake[corner]["code"]), fmt(wake[corner]["first_osc_us"]), fmt(wake[corner]["ready_us"]),
               fmt(wake[corner]["first_clk_us"])] for corner in CORNERS]
     out.append("Times from the rise of en in the wake bench, at each corner's trimmed code, supply and temperature:\n")
@@ -546,8 +558,9 @@ def render(sheet, figures):
     out.append("![wake at tt](datasheet_wake.png)\n")
     lines = [[corner, fmt(power_down[corner]["ipd_na"]), fmt(power_down[corner]["seq_leak_na"]), fmt(-power_down[corner]["vref_pd_na"])]
              for corner in CORNERS]
-    out.append("Currents in power-down at 70 °C and 1.32 V (pd bench, averaged over the last 100 us of a 1 ms transient). The "
-               "sequencer leakage on vddd is given apart from the analog current on vdda.\n")
+    out.append("Currents in power-down at 70 °C and 1.32 V (pd bench), averaged from 0.9 to 1 ms after power-up. The leakage "
+               "still falls at that time, so the figures bound the settled current from above. The sequencer leakage on vddd is "
+               "given apart from the analog current on vdda.\n")
     out.append(table(["corner", "vdda, nA", "vddd (sequencer), nA", "vref input, nA"], lines) + "\n")
 
     out.append("## Period jitter (estimate)\n")

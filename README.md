@@ -58,7 +58,7 @@ The table below is from a run of `.ci/run` on a fresh clone of commit 'osc deck 
 | period_jitter (stretch) (project) | at most 100 | ns | 44.14 | not run | not run | schematic |
 | timing_duty (project) | at least 45, at most 55 | % | 49.96 | 49.97 | 49.95 | layout |
 
-The trim bench fitted codes 58, 118 and 7 at tt, slow and fast, whose ranges run from 20.79 to 46.44 kHz, 15.18 to 33.99 kHz and 30.55 to 68.01 kHz over codes 0 to 127. At the crossed corners of passives against transistors the codes are 8 (ss devices, bcs passives) and 116 (ff devices, wcs passives), see doc/crossed_corners.rst. The model bench fitted code 58 at tt from its own core runs at codes 0, 64 and 127, and its model ran 0.16% fast at code 0, 0.07% at code 58, 0.11% at code 64 and within 0.001% at code 127 (20.86, 32.81, 34.04 and 46.51 kHz against 20.83, 32.79, 34.00 and 46.51 kHz). The flow routed cedtick_seq with no violation, with worst hold slacks of 0.418 ns at slow and 0.170 ns at fast and setup slacks near 15.25 us. In the same CI run `make wake CORNER=ss TEMP=0` fitted code 109 and gave ready 146.82 us after enable with 10 clean periods, and `make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80` gave 38.80 kHz.
+The trim bench fitted codes 58, 118 and 7 at tt, slow and fast, whose ranges run from 20.79 to 46.44 kHz, 15.18 to 33.99 kHz and 30.55 to 68.01 kHz over codes 0 to 127. The code range serves the trim at 27 C. At the fast corner at 70 C and at the slow corner at 0 C it does not reach 32.768 kHz, so a retrim there leaves the clock outside 1% of it. At the crossed corners of passives against transistors the codes are 8 (ss devices, bcs passives) and 116 (ff devices, wcs passives), see doc/crossed_corners.rst. The model bench fitted code 58 at tt from its own core runs at codes 0, 64 and 127, and its model ran 0.16% fast at code 0, 0.07% at code 58, 0.11% at code 64 and within 0.001% at code 127 (20.86, 32.81, 34.04 and 46.51 kHz against 20.83, 32.79, 34.00 and 46.51 kHz). The flow routed cedtick_seq with no violation, with worst hold slacks of 0.418 ns at slow and 0.170 ns at fast and setup slacks near 15.25 us. In the same CI run `make wake CORNER=ss TEMP=0` fitted code 109 and gave ready 146.82 us after enable with 10 clean periods, and `make sim CORNER=tt TEMP=27 VDD=1.2 CODE=80` gave 38.80 kHz.
 
 Time of the same CI run, by bench (CPU-s as the command benches print it and as ngspice reports its analysis time; where a deck reports none, the wall time of each run under the load of the whole run, summed, which bounds its CPU time from above):
 
@@ -91,7 +91,7 @@ The wake benches are the longest chain of the run, 25 minutes from their start 1
 | vddd | supply | sequencer supply, same range, kept apart so that its leakage is measured on its own |
 | vss | supply | ground |
 | vref | input | 0.4 V reference from the SoC (source resistance up to 100 kOhm). It drives MOS gates only. Counted positive into the pin, its current is -0.020 to 0.0025 nA in run and 0.004 to 0.006 nA in power-down over the three corners. At wake the gain gate of vi_bias and its compensation capacitor empty into it, 1.30 pC with a 115 mV peak through 100 kOhm at tt, 0.71 pC and 25 mV at slow, 1.39 pC and 271 mV at fast (wake and pd benches of the CI run above; listed as vref_kick in signoff/pending). |
-| rst_n | input | asynchronous reset of the sequencer, low active |
+| rst_n | input | asynchronous reset of the sequencer, low active. Hold low until vdda and vddd are both within 1.08 to 1.32 V. |
 | en | input | enable; the macro runs while en and rst_n are high |
 | trim[6:0] | input | frequency trim, I = (95 + code) I_u with I_u = Vref/(80 R), trimmed per part |
 | ready | output | high from the fourth oscillator rise after enable until disable |
@@ -99,7 +99,7 @@ The wake benches are the longest chain of the run, 25 minutes from their start 1
 
 ## Operation
 
-With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for, through a latch that pds clears and a delay of five vbp units charging 50 fF. After a power-down the line is then within about 1% of its final current. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low.
+With en low the sequencer holds pd high. pd_stretch passes pd on to the core at once as pds, which opens the sg13_hv_pmos headers of the bias, the idac and the detectors, discharges both capacitors, clamps the bias lines to the rails and parks the latch with q low, so C1 always charges first. When en and rst_n are both high, pd falls (on the level, since no clock runs in power-down), and pds follows at least 2 us later, so that any pd pulse either leaves the core running or gives it a whole power-down. The bias loop then settles in tens of microseconds. vi_bias raises rdy once the vbp line carries about 80% of the current that the loop asks for, through a latch that pds clears and a delay of five vbp units charging 50 fF. After a power-down the line is then within about 1% of its final current. Until rdy the capacitors stay clamped, both detector outputs stay high and the latch stays parked, so the first C1 ramp starts at rdy. The first C1 ramp ends with the first rise of osc, and ready rises at the fourth rise. clk_out follows osc through a latch-based clock gate (sg13g2_lgcp_1) that opens while osc is low. On disable the sequencer waits for osc low with the gate closed before it raises pd. A low rst_n clears ready at once but raises pd only once clk_out is low. The sequencer has no power-on reset of its own. With rst_n high while the supplies ramp, it starts in an unknown state and pd can fall before vdda reaches 1.08 V, so the core starts below its supply range and ready can rise onto periods more than 1% from steady state.
 
 ## Blocks
 
@@ -209,4 +209,4 @@ Measured against the design budgets at the typical corner unless a corner is nam
 | power-down current, 27 C, 1.32 V, tt / slow / fast | 1 nA (stretch row) | 1.15 / 1.04 / 1.18 nA (by block at 27 C not run on this revision) | pd bench of the CI run above |
 | DAC benches, CPU time | 8 CPU-minutes | 2.1 CPU-minutes for dac_steps over 30 samples, 2.9 for dac_codes | `signoff sim signoff/cedtick.toml dac_steps --corner tt -j 2` and `... dac_codes --corner tt` |
 
-Over budget: the bias settling at the slow corner meets its row (65.5 us) but not the 40 us design target. The power-down current at 27 C misses its 1 nA stretch row at every corner (1.15, 1.04 and 1.18 nA): the detectors on thick oxide took the fast corner from 1.33 to 0.89 nA on the first bias chain, and the degenerated chain, whose devices stay at the rails in power-down, and the segmented idac added it back, most of it the simulator's node shunt rather than device leakage (doc/design_notes.rst, signoff/pending).
+Over budget: the bias settling at the slow corner meets its row (65.5 us) but not the 40 us design target. The power-down current at 27 C misses its 1 nA stretch row at fast (1.18 nA), and at tt and slow the figures of the pd bench (1.15 and 1.04 nA), averaged from 0.9 to 1 ms after power-up while the current still falls, are over it. The detectors on thick oxide took the fast corner from 1.33 to 0.89 nA on the first bias chain, and the degenerated chain, whose devices stay at the rails in power-down, and the segmented idac added it back, most of it the simulator's node shunt rather than device leakage (doc/design_notes.rst, signoff/pending).
