@@ -32,7 +32,7 @@ xmacro vdda vddd 0 vref rst_n en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ready
 xloadr readyb ready vddd 0 sg13g2_inv_1
 xloadc clkb clk_out vddd 0 sg13g2_inv_1
 
-* currents over the last 100 us of 1 ms, once the floating nodes have charged. the leakage still falls then, so these bound the settled current from above
+* currents over the last 100 us of 1 ms. the leakage still falls then, so these bound the settled current from above
 * steps of up to 10 us, since nothing switches after the power-up and the nodes charge over hundreds of us
 .save i(vdda) i(vddd) i(vrefs)
 .tran 1u 1m 0 10u

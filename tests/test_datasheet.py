@@ -41,7 +41,6 @@ def test_characteristics_lines(sheet):
         "| pd_current | 1.281 (tt) | 1.281 | 1.671 (fast) | nA | at most 5 | 70 °C, 1.32 V, averaged from 0.9 to 1 ms after power-up "
         "while the current still falls, an upper bound on the settled current | pd, tt, slow, fast | schematic, timing core extracted |",
         "| sequencer_leakage | 1.964 (slow) | 14.66 | 89.13 (fast) | nA | none (stretch) | 70 °C, 1.32 V | pd, tt, slow, fast | schematic, timing core extracted |",
-        "| rst_n | input | asynchronous reset of the sequencer, active low. Hold low until vdda and vddd are both within 1.08 to 1.32 V |",
         "| duty_cycle | 49.2 (tt) | 49.95 (mean) | 50.9 (tt) | % | at least 45, at most 55 | 4 mismatch samples | osc, tt, 4 samples | schematic |",
         "| period_jitter | - | 44.1 | - | ns | at most 100 (stretch) | the corner's own supply and temperature | noise, tt | schematic |",
         "| pd_stretch | 2.902 (fast) | 4.307 | 6.736 (slow) | us | at least 2 | the corner's own supply and temperature | stretch, tt, slow, fast | schematic |",
@@ -65,6 +64,7 @@ def test_pin_figures(sheet):
     assert "at least 2.902 us over the three corners" in text
     assert "after a 100 ns low pulse on en was 3.1 us" in text
     assert "codes 58 at tt, 118 at slow and 7 at fast" in text
+    assert "| rst_n | input | asynchronous reset of the sequencer, active low. Hold low until vdda and vddd are both within 1.08 to 1.32 V |" in text.splitlines()
 
 
 def test_plots_are_small(sheet):

@@ -22,7 +22,7 @@ and Vref cancels. The core follows the time-domain configurable analog block of 
 
 The rows, their limits and the corners at which each is judged are in signoff/cedtick.limits.toml (the specification's) and in signoff/cedtick.toml and signoff/cedtick_timing.toml (the project's own). A CI run prints every figure with its corner and whether it came from the schematic or the extracted layout, and leaves them in build/signoff/*/spec/values.csv; `python3 tools/results_table.py build/signoff/cedtick/spec/values.csv build/signoff/cedtick_timing/spec/values.csv` turns them into a table. The last run of the drawn core alone (`signoff run signoff/cedtick_timing.toml`, 2026-12-20) ended SIGNOFF PASS with the duty cycle of the extracted core at 49.95 to 49.97 % over the three corners.
 
-The table below is from a run of `.ci/run` on a fresh clone of commit 'osc deck keeps its earlier start, since the flat latch names stopped it on the schematic; wake and datasheet reuse the latch name and limit helpers' (2026-12-21, 02:32 to 03:01 UTC, 1741 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. A later run of `.ci/run` on a fresh clone of commit 'Documents: rst_n low through the supply ramp, trim reach at the temperature ends, power-down window' (2026-12-21, 12:25 to 12:54 UTC, 1764 s on 8 cores with nothing else running), which changed documents and one comment of the pd deck, also ended SIGNOFF PASS for both with the same table, and doc/datasheet.md and its plots were built by `make datasheet` in that run. Two earlier CI runs of this revision, with the osc deck started 100 mV below vref (00:59 UTC, 1545 s, and 01:26 UTC, 1586 s), gave the same table. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
+The table below is from a run of `.ci/run` on a fresh clone of commit 'osc deck keeps its earlier start, since the flat latch names stopped it on the schematic; wake and datasheet reuse the latch name and limit helpers' (2026-12-21, 02:32 to 03:01 UTC, 1741 s of wall time on 8 cores with nothing else running), made by tools/results_table.py from its values.csv files. It ended SIGNOFF PASS for both cedtick and cedtick_timing, with the three faults of cedtick and the one of cedtick_timing caught. A later run of `.ci/run` on a fresh clone of commit 'Documents: rst_n low through the supply ramp, trim reach at the temperature ends, power-down window' (2026-12-21, 12:25 to 12:54 UTC, 1764 s on 8 cores with nothing else running), which changed documents, the datasheet generator and its test, and one comment of the pd deck, also ended SIGNOFF PASS for both with the same table, and doc/datasheet.md and its plots were built by `make datasheet` in that run. Two earlier CI runs of this revision, with the osc deck started 100 mV below vref (00:59 UTC, 1545 s, and 01:26 UTC, 1586 s), gave the same table. In the last column, schematic means that at least one block of the bench ran from its netlist; the timing core is the extraction in every bench that includes it (trim, wake, osc, pd, pd_blocks, model), and the leaf blocks vi_bias, idac and pd_stretch have no layout. model_agreement compares the real-number model with core runs of that kind, and configured marks the benches that bring their own netlist (loop, logic, flow).
 
 | row | limit | unit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
